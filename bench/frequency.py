@@ -1,0 +1,441 @@
+#!/usr/bin/env python3
+"""Steady oscillation frequency of xo_amp with the bench crystal over supply and temperature."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+SUPPLIES = (1.62, 1.98)
+TEMPERATURES = (-40.0, 125.0)
+DRIVE_HZ = 24e6
+AMPLITUDES = (0.5e-3, 0.8e-3, 1.2e-3, 1.8e-3, 2.7e-3)
+
+# The frequency run keeps one maximum step at every point, so the integration's own
+# phase error is the same everywhere and drops out of the span.
+MAX_STEP = 50e-12
+SETTLE_CYCLES = 24
+COUNT_CYCLES = 110
+MIN_CYCLES = 100
+
+# Rn runs settle the amplifier's DC point under drive, then take the fundamental
+RN_SETTLE = 2e-6
+STATE_SETTLE = 14e-6
+RN_WINDOW_CYCLES = 24
+RN_STEP = 200e-12
+RN_SAMPLES_PER_CYCLE = 32
+RN_TOLERANCE = 0.5
+RN_TRIES = 4
+
+CRYSTAL = Path(__file__).resolve().parent / "crystal.spice"
+
+
+class BenchError(Exception):
+    pass
+
+
+# measurement
+
+def fundamental(time, value, freq, cycles):
+    """Complex amplitude of value at freq over the last whole cycles, x(t) = Re(X exp(j w t))."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise BenchError("fundamental: time and value must be equal 1-D arrays")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise BenchError("fundamental: samples are not finite or time does not increase")
+    start = time[-1] - cycles / freq
+    if start < time[0] - 1e-3 / freq:
+        raise BenchError(f"fundamental: the record is shorter than {cycles} cycles")
+    inside = time > start
+    window = np.concatenate(([start], time[inside])) if start > time[0] else time[inside]
+    samples = np.concatenate(([np.interp(start, time, value)], value[inside])) if start > time[0] else value[inside]
+    product = samples * np.exp(-2j * math.pi * freq * window)
+    # trapezoid rule on the simulator's own points, exact for uniform points over whole cycles
+    integral = np.sum((product[1:] + product[:-1]) * np.diff(window)) / 2
+    return 2 * integral / (window[-1] - window[0])
+
+
+def arm_impedance(time, voltage, current, freq, cycles):
+    """Impedance seen by the motional arm: voltage xin-xout over arm current (xin to xout).
+
+    Its real part is the amplifier's negative resistance Rn, positive when it gives energy."""
+    current_phasor = fundamental(time, current, freq, cycles)
+    if abs(current_phasor) == 0:
+        raise BenchError("arm_impedance: no drive current")
+    return fundamental(time, voltage, freq, cycles) / current_phasor
+
+
+def bracket(amplitudes, rn, rm):
+    """The two neighbouring (amplitude, Rn) grid points on either side of rm."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    rn = np.asarray(rn, dtype=float)
+    if amplitudes.shape != rn.shape or amplitudes.size < 2 or not np.all(np.isfinite(rn)):
+        raise BenchError("steady_amplitude: need matching finite amplitudes and Rn values")
+    order = np.argsort(amplitudes)
+    amplitudes, rn = amplitudes[order], rn[order]
+    if rn[0] <= rm:
+        raise BenchError(f"steady_amplitude: Rn is {rn[0]:.1f} ohm at the smallest amplitude, no oscillation against {rm} ohm")
+    for index in range(len(rn) - 1):
+        if rn[index] > rm >= rn[index + 1]:
+            return (amplitudes[index], rn[index]), (amplitudes[index + 1], rn[index + 1])
+    raise BenchError(f"steady_amplitude: Rn stays above {rm} ohm up to {amplitudes[-1]:.3g} A")
+
+
+def steady_amplitude(amplitudes, rn, rm):
+    """Arm current amplitude where the large-signal Rn falls to rm, between the two grid points around it."""
+    return secant(*bracket(amplitudes, rn, rm), rm)
+
+
+def secant(first, second, target):
+    """Amplitude where Rn reaches target, on the line through two (amplitude, Rn) points.
+
+    Rn falls close to a power of the amplitude once the pair compresses, so the line is drawn in
+    log Rn against log amplitude, or in Rn against log amplitude where an Rn is not positive."""
+    (amplitude_1, rn_1), (amplitude_2, rn_2) = first, second
+    if rn_1 == rn_2 or amplitude_1 <= 0 or amplitude_2 <= 0 or amplitude_1 == amplitude_2:
+        raise BenchError("secant: the two points do not set a slope")
+    if rn_1 > 0 and rn_2 > 0 and target > 0:
+        share = math.log(rn_1 / target) / math.log(rn_1 / rn_2)
+    else:
+        share = (rn_1 - target) / (rn_1 - rn_2)
+    low, high = math.log(amplitude_1), math.log(amplitude_2)
+    return math.exp(low + share * (high - low))
+
+
+def rising_crossings(time, value):
+    """Times where value rises through its mean, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise BenchError("rising_crossings: time and value must be equal 1-D arrays")
+    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise BenchError("rising_crossings: samples are not finite or time does not increase")
+    centred = value - value.mean()
+    index = np.nonzero((centred[:-1] < 0) & (centred[1:] >= 0))[0]
+    share = -centred[index] / (centred[index + 1] - centred[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def frequency(time, value, min_cycles=MIN_CYCLES):
+    """Frequency from a straight-line fit of the rising crossings against their count."""
+    crossings = rising_crossings(time, value)
+    if len(crossings) < min_cycles + 1:
+        raise BenchError(f"frequency: {len(crossings) - 1} cycles, fewer than {min_cycles}")
+    count = np.arange(len(crossings))
+    period = np.polyfit(count, crossings, 1)[0]
+    if period <= 0:
+        raise BenchError("frequency: crossings do not advance")
+    return 1.0 / period
+
+
+def span_ppm(frequencies):
+    """Span of the frequencies in ppm of their mean."""
+    values = np.asarray(list(frequencies), dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise BenchError("span_ppm: need two or more positive frequencies")
+    return float((values.max() - values.min()) / values.mean() * 1e6)
+
+
+# ngspice files
+
+def read_raw_ascii(text):
+    """Vectors of an ngspice ASCII raw file as {name: array}; complex data is refused."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1]
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"raw file: header is incomplete ({error})") from None
+    if "complex" in flags:
+        raise BenchError("raw file: complex data")
+    names = [line.split()[1] for line in lines[start:start + count]]
+    numbers = " ".join(lines[values_at:]).split()
+    if len(numbers) != points * (count + 1) or points == 0:
+        raise BenchError(f"raw file: {len(numbers)} numbers for {points} points of {count} vectors")
+    try:
+        table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise BenchError("raw file: a value is not a number") from None
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file, each vector written with its own time column."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.shape[1] != 2 * columns or data.shape[0] < 3:
+        raise BenchError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
+
+
+def crystal_values(path=CRYSTAL):
+    """Lm, Cm and Rm of the bench crystal."""
+    text = Path(path).read_text()
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
+    found = {}
+    for name in ("lm", "cm", "rm"):
+        match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+([\d.]+)(f|p|n|u|m|k)?\b", text)
+        if not match:
+            raise BenchError(f"{path}: no {name}")
+        found[name] = float(match[1]) * units[(match[2] or "").lower()]
+    return found["lm"], found["cm"], found["rm"]
+
+
+# decks
+
+def deck_head(title, vdd, temp):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return "\n".join([
+        f"* {title}",
+        f'.include "{header}"',
+        f".param vdd={vdd}",
+        f".temp {temp}",
+        f".option temp={temp}",
+        # the default trtol lets the junction clamp at xin's negative peaks move the mean of xin
+        ".option klu trtol=1 reltol=1e-4",
+        f'.include "{netlist}"',
+        f'.include "{CRYSTAL}"',
+        "",
+    ])
+
+
+def amplifier(suffix):
+    """One steady-bias amplifier with its reference, control pins through 1 kohm."""
+    return f"""
+xbias{suffix} vdda vss en{suffix} boost{suffix} src{suffix} xo_bias
+xamp{suffix} vdda vss src{suffix} xin{suffix} xout{suffix} en{suffix} hold{suffix} xo_amp
+ren{suffix} vdda en{suffix} 1k
+rboost{suffix} vss boost{suffix} 1k
+rhold{suffix} vss hold{suffix} 1k
+"""
+
+
+SUPPLY = """
+vdda vdda 0 {vdd}
+vss vss 0 0
+"""
+
+
+def rn_deck(vdd, temp, folder):
+    """Every drive amplitude on its own amplifier, arm current a sine from xin to xout."""
+    lines = [deck_head("Rn against amplitude", vdd, temp), SUPPLY]
+    saves = []
+    for index, amplitude in enumerate(AMPLITUDES):
+        lines.append(amplifier(f"_{index}"))
+        lines.append(f"c0_{index} xin_{index} xout_{index} 2p")
+        lines.append(f"iarm_{index} xin_{index} xout_{index} sin(0 {amplitude} {DRIVE_HZ} 0 0 0)")
+        saves.append(f"v(xin_{index},xout_{index})")
+    cycles = round(RN_SETTLE * DRIVE_HZ) + RN_WINDOW_CYCLES
+    lines.append(f"""
+.option interp
+.control
+save {' '.join(f'xin_{index} xout_{index}' for index in range(len(AMPLITUDES)))}
+{rn_tran(cycles)}
+wrdata {folder}/rn.data {' '.join(saves)}
+.endc
+""")
+    return "\n".join(lines)
+
+
+def rn_tran(cycles):
+    """Transient to a number of drive cycles, output on a grid of whole cycles before the stop."""
+    sample = 1 / (DRIVE_HZ * RN_SAMPLES_PER_CYCLE)
+    stop = cycles / DRIVE_HZ
+    # with interp the first output point comes one sample after the start
+    start = (cycles - RN_WINDOW_CYCLES) / DRIVE_HZ - sample
+    return f"tran {sample:.12g} {stop:.12g} {start:.12g} {RN_STEP}"
+
+
+def state_deck(vdd, temp, amplitude, folder, settle, conditions=""):
+    """The amplifier under an arm current A cos(w t), stopped on a current peak after whole cycles.
+
+    The mean of xin settles through Rf with about 3 us under full swing, so the first run is long
+    and later ones start from the state that the previous one left."""
+    cycles = round(settle * DRIVE_HZ) + RN_WINDOW_CYCLES
+    return "\n".join([deck_head("state at the steady amplitude", vdd, temp), SUPPLY, amplifier(""),
+                      "c0 xin xout 2p",
+                      f"iarm xin xout sin(0 {amplitude:.12g} {DRIVE_HZ} 0 0 90)",
+                      conditions,
+                      f"""
+.option interp
+.control
+set filetype=ascii
+{rn_tran(cycles)}
+wrdata {folder}/arm.data v(xin,xout)
+write {folder}/state.raw
+.endc
+"""])
+
+
+def node_conditions(state):
+    """.ic lines for every circuit node at the last point of a state run."""
+    lines = []
+    for name, values in state.items():
+        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
+        if "#" in node or "(" in node or "," in node or node.lower() in ("time", "0"):
+            continue
+        lines.append(f".ic v({node})={values[-1]:.12g}")
+    if not lines:
+        raise BenchError("state run: no node voltages")
+    return "\n".join(lines)
+
+
+def crystal_start(state, amplitude, offset):
+    """Nodes and crystal at a peak of the arm current, for a start from the operating point.
+
+    ngspice sets an inductor current only with uic, which would leave the devices' inner body
+    nodes at 0 V. We start from the operating point instead, with every node held by .ic, and a
+    current source across Lm that carries the arm current there and is gone 1 ps later. Lm is a
+    short at DC, so m1 sits on xin and m2 is held so that Cm keeps the mean arm voltage."""
+    xin = state_value(state, "xin")
+    return "\n".join([node_conditions(state),
+                      f".ic v(xxtal.m2)={xin - offset:.12g}",
+                      f"iinit xxtal.m1 xin pwl(0 {amplitude:.12g} 1p 0)"])
+
+
+def state_value(state, node):
+    for name in (node, f"v({node})"):
+        if name in state:
+            return float(state[name][-1])
+    raise BenchError(f"state run: no node {node}")
+
+
+def frequency_deck(vdd, temp, start, folder):
+    settle = SETTLE_CYCLES / DRIVE_HZ
+    stop = settle + (COUNT_CYCLES + 2) / DRIVE_HZ
+    return "\n".join([deck_head("steady frequency", vdd, temp), SUPPLY, amplifier(""),
+                      "xxtal xin xout crystal", start, f"""
+.control
+save xxtal.m1 xxtal.m2
+tran {MAX_STEP} {stop} {settle} {MAX_STEP}
+wrdata {folder}/motional.data v(xxtal.m1,xxtal.m2)
+.endc
+"""])
+
+
+# running
+
+ERROR = re.compile(r"^\s*((error|fatal)\b|error:)|timestep too small|simulation\(s\) aborted|undefined parameter|"
+                   r"unable to open|no such (vector|command)|cannot compute", re.I | re.M)
+
+
+def ngspice(deck_text, name, folder, temp):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text + "\n.end\n")
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or ERROR.search(text):
+        found = ERROR.search(text)
+        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}"
+                         f"{', ' + found.group(0).strip() if found else ''}); see {log}")
+    used = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-\d.e+]+)", text)}
+    if not used or any(abs(value - temp) > 0.01 for value in used):
+        raise BenchError(f"{deck.name} ran at {sorted(used)} C, not {temp} C")
+    if "Transient op finished" in text:
+        raise BenchError(f"{deck.name}: the operating point converged only by the transient fallback")
+    return text
+
+
+def point(vdd, temp, folder, rm):
+    tag = f"{vdd:.2f}V_{temp:+.0f}C".replace(".", "p")
+    where = folder / tag
+    where.mkdir(parents=True, exist_ok=True)
+
+    ngspice(rn_deck(vdd, temp, where), "rn", where, temp)
+    time, voltages = read_wrdata(where / "rn.data", len(AMPLITUDES))
+    rn = []
+    for amplitude, voltage in zip(AMPLITUDES, voltages):
+        current = amplitude * np.sin(2 * math.pi * DRIVE_HZ * time)
+        rn.append(arm_impedance(time, voltage, current, DRIVE_HZ, RN_WINDOW_CYCLES).real)
+    low, high = bracket(AMPLITUDES, rn, rm)
+    amplitude = secant(low, high, rm)
+
+    # Secant steps on the single amplifier until Rn meets Rm. The grid runs settle for less
+    # time, so the first step only borrows the grid's slope.
+    conditions, settle, last = "", STATE_SETTLE, None
+    for _ in range(RN_TRIES):
+        ngspice(state_deck(vdd, temp, amplitude, where, settle, conditions), "state", where, temp)
+        arm_time, (arm_voltage,) = read_wrdata(where / "arm.data", 1)
+        arm_current = amplitude * np.cos(2 * math.pi * DRIVE_HZ * arm_time)
+        impedance = arm_impedance(arm_time, arm_voltage, arm_current, DRIVE_HZ, RN_WINDOW_CYCLES)
+        state = read_raw_ascii((where / "state.raw").read_text())
+        print(f"{tag}: Rn {impedance.real:.2f} ohm at {amplitude * 1e3:.4f} mA", file=sys.stderr, flush=True)
+        if abs(impedance.real - rm) <= RN_TOLERANCE:
+            break
+        here = (amplitude, impedance.real)
+        if last is None:
+            last = parallel_point(here, low, high)
+        amplitude, last = secant(last, here, rm), here
+        conditions, settle = node_conditions(state), RN_SETTLE
+    else:
+        raise BenchError(f"{tag}: Rn at the steady amplitude stays {impedance.real:.2f} ohm, not {rm} ohm")
+
+    # the window of arm.data is whole cycles, so its mean is the arm's DC voltage
+    start = crystal_start(state, amplitude, float(np.mean(arm_voltage[1:])))
+    ngspice(frequency_deck(vdd, temp, start, where), "frequency", where, temp)
+    motional_time, (motional,) = read_wrdata(where / "motional.data", 1)
+    return {
+        "amplitude": amplitude,
+        "rn_steady": impedance.real,
+        "reactance": -impedance.imag,
+        "frequency": frequency(motional_time, motional),
+    }
+
+
+def parallel_point(point, first, second):
+    """A second point beside point, on the slope that first and second set (log Rn or Rn against log amplitude)."""
+    (amplitude, rn), (amplitude_1, rn_1), (amplitude_2, rn_2) = point, first, second
+    scale = amplitude_2 / amplitude_1
+    if rn > 0 and rn_1 > 0 and rn_2 > 0:
+        return amplitude * scale, rn * rn_2 / rn_1
+    return amplitude * scale, rn + rn_2 - rn_1
+
+
+def describing_frequency(lm, cm, reactance):
+    """Arm resonance with the amplifier's reactance X: w Lm - 1/(w Cm) = -X."""
+    omega = (-reactance + math.sqrt(reactance ** 2 + 4 * lm / cm)) / (2 * lm)
+    return omega / (2 * math.pi)
+
+
+def main():
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if not os.environ.get(name):
+            print(f"frequency: {name} is not set", file=sys.stderr)
+            return 2
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    try:
+        lm, cm, rm = crystal_values()
+        results = []
+        for vdd in SUPPLIES:
+            for temp in TEMPERATURES:
+                found = point(vdd, temp, folder, rm)
+                results.append(found)
+                print(f"point {vdd:.2f} V {temp:+.0f} C: motional_ma = {found['amplitude'] * 1e3:.4f}, "
+                      f"rn_at_steady_ohm = {found['rn_steady']:.2f}, reactance_ohm = {found['reactance']:.2f}, "
+                      f"frequency_hz = {found['frequency']:.3f}", flush=True)
+        frequencies = [found["frequency"] for found in results]
+        estimates = [describing_frequency(lm, cm, found["reactance"]) for found in results]
+        print(f"shift_estimate_ppm = {span_ppm(estimates):.4f}")
+        print(f"motional_min_ma = {min(found['amplitude'] for found in results) * 1e3:.4f}")
+        print(f"shift_ppm = {span_ppm(frequencies):.4f}")
+    except BenchError as error:
+        print(f"frequency: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,42 @@
+* xo_amp: current-reuse Pierce pair with load capacitors and switches
+
+.subckt xo_amp vdda vss amp_src xin xout en hold
+
+* control inverters
+xinv_en_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_ho_p holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_ho_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Low-threshold pair, so that it stacks under the mirror at 1.62 V and -40 C (amp_src 1.21 V
+* there). Near gm/Id = 21 (NMOS) and 15 (PMOS) at 128 uA. Wider adds gate capacitance on xin
+* faster than gm. L = 0.5 on the PMOS cuts its output conductance (Rn +5% over 0.35).
+xmn xout xin vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp xout xin amp_src amp_src sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* feedback resistor, 300 kohm, open while hold is high
+xrf xout fb vss sky130_fd_pr__res_high_po_0p35 l=300
+xtg_n fb holdb xin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtg_p fb hold xin vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* load capacitors, 12 pF each
+xc1 xin vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
+xc2 xout vss sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
+
+* Decoupling, about 80 pF of gate capacitance. It returns the PMOS signal current, and
+* less of it costs Rn (30 pF loses 10%).
+xcdec vss amp_src vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 m=960 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* Damping path, on while en is low. A poly resistor in series with a wide switch keeps the
+* damping flat over corners and over the 1 V swing of a ringing crystal, where a lone NMOS
+* varied from 490 to 1240 ohm and let the ring-down time reach 590 us at slow_hot.
+xdamp xin enb damp vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrdamp damp xout vss sky130_fd_pr__res_high_po_1p41 l=1
+
+* wire estimates
+cw_xin xin vss 50f
+cw_xout xout vss 50f
+cw_src amp_src vss 30f
+cw_fb fb vss 5f
+cw_damp damp vss 3f
+.ends xo_amp

@@ -1,0 +1,47 @@
+* xo_bias: constant-gm reference and amplifier bias mirror
+
+.subckt xo_bias vdda vss en boost amp_src
+
+* enable and boost logic
+xinv_en_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_bo_p boostb boost vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_bo_n boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* beta multiplier, 8:1, weak inversion at 4.8 uA a branch
+xmn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmn2 pb ng2 nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2.1 kohm gate stopper. The stability bench injects its loop test currents at both ends.
+xrg nb ng2 vss sky130_fd_pr__res_high_po_1p41 l=8
+* 15.2 kohm, I R = n UT ln 8 at 27 C
+xrs nr vss vss sky130_fd_pr__res_high_po_1p41 l=65
+xmp1 pb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 nb pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up, off once nb carries the reference
+* xms1 gives about 0.5 uA, xms2 sinks five times that when the reference runs
+xms1 st enb vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xms3 pb st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xms4 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down clamps
+xoff_pb pb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_nb nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* amplifier mirror, 27 fingers for 128 uA steady, L = 1 for output resistance
+xma amp_src pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* boost fingers, 41 more for 321 uA; gates switched between pb and vdda so that
+* no switch sits in the current path at 1.62 V
+xtg_n pbb boost pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtg_p pbb boostb pb vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_pbb pbb boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb amp_src pbb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=41 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire estimates
+cw_pb pb vss 20f
+cw_pbb pbb vss 20f
+cw_nb nb vss 10f
+cw_src amp_src vss 30f
+.ends xo_bias
