@@ -36,6 +36,6 @@ xdrv vddc 0 low clk xout inj_driver
 .meas tran amp_i avg i(vsa) from=8u to=12u
 .meas tran core_i avg i(vsc) from=8u to=12u
 .meas tran steady_uw param='-(amp_i + core_i) * vdd * 1e6'
-.meas tran amp_ua param='-amp_i * 1e6'
+.meas tran vdda_ua param='-amp_i * 1e6'
 .meas tran xout_pp pp v(xout) from=11u to=12u
 .end

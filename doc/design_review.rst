@@ -21,7 +21,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - An inverter ring spreads 2.28 between slow_cold and fast_cold, so with a 3.3 bank the slow_cold top code lands near 24 MHz and chirp_top misses.
      - serious
      - Stage delay set by res_high_po into the bank node. Budgets: spread at most 2.0, bank ratio at least 3.45, step at 24 MHz at most 3%.
-     - chirp_top and chirp_bottom at all five corners and their mismatch rows in CI. The ring's spread is printed as the goal ring_spread from the rows ring_top_at_CORNER. The crossing runs are not done yet.
+     - chirp_top and chirp_bottom at all five corners and their mismatch rows in CI. The ring's spread is printed as the goal ring_spread (2.06, above the 2.0 budget). The crossing runs are not done yet (pending).
    * - R3
      - The planned Rn held only for ideal devices. The pair's gate-drain capacitance sits beside C0 and its output conductance loads XOUT.
      - serious
@@ -36,12 +36,12 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - CPU time. The model bench was at least 14 minutes a corner and a 2-core CI could pass 120 minutes.
      - serious
      - Short benches, the whole circuit at N = 4, fixed maximum steps, faults aimed at short benches.
-     - The first whole-circuit run is timed in the design notes. The CI wall time is written in the README.
+     - The first whole-circuit run took 23 CPU minutes at typical, far above the planned 4 (design notes). CI took 2107 s of wall time on 8 cores, written in the README.
    * - R6
      - During the chirp the feedback resistor pulls XIN to the mean of XOUT, so after release gm is near zero for 1 to 2 us.
      - moderate
      - The feedback resistor is opened while the driver runs (hold = drive_en).
-     - The system bench prints crystal_5us_ua beside crystal_ua.
+     - The system bench prints crystal_5us_ua beside crystal_ua. The current grew at every corner, but by only 1.2% at slow_hot against 11.5% at typical, less than Rn at boost predicts (design notes, still open).
    * - R7
      - The injection formula overstated the drive (XIN floats, V1 falls with vddc, the driver's resistance adds to Rm).
      - moderate
@@ -81,4 +81,4 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - A wake about 1.3 ms after the last one finds about 37 uA still in the crystal, and the chirp can add its current in antiphase.
      - moderate
      - While en is low a switch of about 800 ohm damps the crystal across XIN and XOUT.
-     - Damping switch built in xo_amp. The ring-down run is described in the design notes.
+     - Damping path built in xo_amp (poly resistor behind a switch). The project's row restart_off_time (ringdown bench, at most 400 us to fall from 1.3 mA to 2 uA) gives 318 to 351 us over the five corners.

@@ -73,3 +73,13 @@ Icarus 13 did not connect unpacked-array elements used on output ports, which ga
 ## Damping switch too weak at the slow corners
 
 The first damping switch across xin and xout was a lone NMOS (w = 1) of about 800 ohm at typical. The ring-down bench gave a minimum off time of 389 us at typical but 506 us at slow_cold and 592 us at slow_hot, against 400 us. Its on-resistance spread from 490 to 1240 ohm over the corners and rose further over the 1 V swing of a ringing crystal. Wider NMOS alone only moved the miss to fast_cold, where the path became too stiff to damp. A res_high_po_1p41 (l = 1) in series with a w = 6 switch now gives 318 to 351 us over the five corners, and Rn at slow_hot is unchanged (461 ohm).
+
+## Whole-circuit run far over its CPU budget
+
+The plan gave the system bench 4 CPU minutes a corner. The first run used a 50 ps maximum step and a fixed 24 us stop, and its first 3 us took 6.3 minutes, so the whole run would have taken about 50 minutes. About 270 BSIM4 devices (the core, the amplifier and the kit buffers around the state machine) cost about 2.3 ms an iteration, and the step never grows past the maximum while the ring runs. The fix was a 100 ps maximum step (the chirp bench had shown the ring frequency within 0.3% of a 20 ps run at that step), a shorter supply ramp, and a stop 5.2 us after done through ngspice's stop and resume, so no corner simulates past its own chirp. One run at typical then took 23.4 CPU minutes. That is still far above the plan, and it sets CI's wall time, because the five corners run side by side.
+
+Note that linearize pads a stopped run out to the nominal stop time, so the waveform file is written at the simulator's own time points.
+
+## Slow growth after hand-over at the slow corners
+
+In the CI run the motional current 5 us after the driver released had grown by 11.5% at typical, 13% at fast_cold and 9% at fast_hot, but by only 5% at slow_cold and 1.2% at slow_hot. Rn at boost (757 ohm at slow_hot) predicts about 17% in 5 us. The growth is there at every corner, so there is no dead time in the sense of the hand-over fault, but part of the first microseconds seems lost. We have not looked into it yet. The suspects are xin's DC point moving while the feedback resistor is open (a scratch run showed +48 mV over 10 us), and boost's bias settling on a slow corner.
