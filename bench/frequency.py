@@ -40,14 +40,20 @@ class BenchError(Exception):
 
 # measurement
 
-def fundamental(time, value, freq, cycles):
-    """Complex amplitude of value at freq over the last whole cycles, x(t) = Re(X exp(j w t))."""
+def record(time, value, caller):
+    """time and value as float arrays, checked to be one finite waveform on an increasing time axis."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise BenchError("fundamental: time and value must be equal 1-D arrays")
+        raise BenchError(f"{caller}: time and value must be equal 1-D arrays")
     if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
-        raise BenchError("fundamental: samples are not finite or time does not increase")
+        raise BenchError(f"{caller}: samples are not finite or time does not increase")
+    return time, value
+
+
+def fundamental(time, value, freq, cycles):
+    """Complex amplitude of value at freq over the last whole cycles, x(t) = Re(X exp(j w t))."""
+    time, value = record(time, value, "fundamental")
     start = time[-1] - cycles / freq
     if start < time[0] - 1e-3 / freq:
         raise BenchError(f"fundamental: the record is shorter than {cycles} cycles")
@@ -109,12 +115,7 @@ def secant(first, second, target):
 
 def rising_crossings(time, value):
     """Times where value rises through its mean, linearly interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise BenchError("rising_crossings: time and value must be equal 1-D arrays")
-    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
-        raise BenchError("rising_crossings: samples are not finite or time does not increase")
+    time, value = record(time, value, "rising_crossings")
     centred = value - value.mean()
     index = np.nonzero((centred[:-1] < 0) & (centred[1:] >= 0))[0]
     share = -centred[index] / (centred[index + 1] - centred[index])

@@ -113,28 +113,19 @@ def test_reset_bench(icarus):
     assert unknown == 0, output
 
 
-def test_sequence_bench_catches_short_dwell(icarus, tmp_path):
-    # Step the code every N - 1 cycles
-    source = (RTL / "chirp_fsm.sv").read_text()
-    original = "dwell_last <= {cycles, 1'b1};"
-    assert original in source, "the dwell setting line moved; update this test"
-    broken = tmp_path / "chirp_fsm.sv"
-    broken.write_text(source.replace(original, "dwell_last <= {cycles, 1'b0};"))
+@pytest.mark.parametrize("fault, testbench, figure", [
+    ("fsm_short_dwell.patch", "tb_chirp_fsm.sv", "failures"),
+    ("fsm_sync_without_reset.patch", "tb_reset.sv", "unknown_outputs"),
+])
+def test_bench_catches_planted_bug(icarus, tmp_path, fault, testbench, figure):
+    (tmp_path / "rtl").mkdir()
+    shutil.copy(RTL / "chirp_fsm.sv", tmp_path / "rtl")
+    patch = require_tool("patch")
+    with open(ROOT / "tests" / "faults" / fault) as diff:
+        subprocess.run([patch, "-p1", "-s", "-d", str(tmp_path)], stdin=diff, check=True)
 
-    failures, _ = run_bench(RTL / "tb_chirp_fsm.sv", broken, tmp_path / "broken.vvp", "failures")
-    assert failures > 0
-
-
-def test_reset_bench_catches_unreset_flop(icarus, tmp_path):
-    # Leave the synchroniser without its asynchronous reset
-    source = (RTL / "chirp_fsm.sv").read_text()
-    original = "always_ff @(posedge clk or negedge async_rst_n) begin\n        if (!async_rst_n) sync <= 2'b00;\n        else "
-    assert original in source, "the synchroniser moved; update this test"
-    broken = tmp_path / "chirp_fsm.sv"
-    broken.write_text(source.replace(original, "always_ff @(posedge clk) begin\n        "))
-
-    unknown, _ = run_bench(RTL / "tb_reset.sv", broken, tmp_path / "broken.vvp", "unknown_outputs")
-    assert unknown > 0
+    count, _ = run_bench(RTL / testbench, tmp_path / "rtl" / "chirp_fsm.sv", tmp_path / "broken.vvp", figure)
+    assert count > 0
 
 
 # d_cosim image
