@@ -44,7 +44,7 @@ Every figure below comes from one run: `signoff run` inside `.ci/run` on a clean
 
 The ring's spread over the corners at code 0 is 2.06 (67.9 MHz at fast_cold over 33.0 MHz at slow_hot), printed as the goal ring_spread. The architecture's budget is 2.0, and the design notes say why it is missed. CI took 2107 s of wall time on 8 cores in that run, most of it the five whole-circuit runs side by side. The CI run of commit 5745af2 (2026-12-23) gave the same figures in 1867 s.
 
-Several of the architecture's budgets, which carry margin for the model and the layout, are not met yet by this first cut, although every row above that is built passes:
+Several of the architecture's budgets, which carry margin for the model and the layout, are not met yet by this first cut, although every row above that is built passes. The figures below come from the same CI run, except two: the 2.28% step was measured at typical with an earlier version of the chirp bench (signoff sim, four periods at codes 21 and 22, schematic), and the 23 CPU minutes are the time of one `signoff sim` run of the system bench at typical, alone on the machine.
 
 | Budget | Plan | This cut |
 |---|---|---|

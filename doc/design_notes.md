@@ -83,3 +83,7 @@ Note that linearize pads a stopped run out to the nominal stop time, so the wave
 ## Slow growth after hand-over at the slow corners
 
 In the CI run the motional current 5 us after the driver released had grown by 11.5% at typical, 13% at fast_cold and 9% at fast_hot, but by only 5% at slow_cold and 1.2% at slow_hot. Rn at boost (757 ohm at slow_hot) predicts about 17% in 5 us. The growth is there at every corner, so there is no dead time in the sense of the hand-over fault, but part of the first microseconds seems lost. We have not looked into it yet. The suspects are xin's DC point moving while the feedback resistor is open (a scratch run showed +48 mV over 10 us), and boost's bias settling on a slow corner.
+
+## Bank code for the plot broke the whole-circuit deck
+
+The first complete system run measured every figure and then failed on the line that builds the bank code for the plot, with "ambiguous output redirect". In an ngspice control script a bare `>` is output redirection, not a comparison. The deck compares with `gt`.
