@@ -3,8 +3,9 @@ PYTHON ?= python3
 JOBS ?= $(shell nproc)
 BUILD := build
 FSM_VVP := $(BUILD)/rtl/chirp_fsm.vvp
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all deps rtl run test clean
+.PHONY: all deps rtl layout layout_png crossings run test clean
 
 all: rtl
 
@@ -13,19 +14,42 @@ deps:
 
 rtl: $(FSM_VVP)
 
+# drawn chirp core, build/gds/CELL.gds
+layout:
+	mkdir -p $(BUILD)/gds
+	$(PYTHON_EXE) layout/chirp_core.py
+
+# picture of the drawn core for the documents
+layout_png: layout
+	$(PYTHON_EXE) layout/plot_core.py
+
+# each block's shortest bench at the crossings of the ranges, written to doc/crossings.md
+# A run that gives no value still leaves the table, with n/a in its place, and the target
+# then fails.
+CROSSING_BENCHES := chirp step amp_rn bias_start bias_loop leakage driver_rout divider_toggle
+CROSSING_CORNERS := typical,slow_cold,fast_hot_low_vdd,slow_cold_low_rc,slow_hot_low_rc,fast_cold_high_rc,fast_hot_high_rc
+crossings: layout
+	status=0; signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings || status=$$?; \
+	$(PYTHON) bench/crossings.py $(BUILD)/crossings doc/crossings.md; exit $$status
+
 $(FSM_VVP): rtl/chirp_fsm.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s chirp_fsm -o $@ $<
 
 # whole circuit on transistors at the typical corner, with its waveform plot
-run: deps rtl
+run: deps rtl layout
 	signoff sim signoff/naichirp.toml system --corner typical --samples 0 -j 1 --out $(BUILD)/run
 	$(PYTHON) bench/plot_system.py $(BUILD)/run/spec/system/typical/system_waves.txt $(BUILD)/run/system_typical.png
 
-# own tests, then the whole sign-off; the pending list is printed either way
-test: deps rtl
+# own tests, then the whole sign-off of every configuration; the pending list is printed either way
+CONFIGS := naichirp ring_osc cap_bank divider inj_driver
+
+test: deps rtl layout
 	$(PYTHON) -m pytest -q tests
-	status=0; signoff run signoff/naichirp.toml -j $(JOBS) || status=$$?; \
+	status=0; for config in $(CONFIGS); do \
+	  signoff run signoff/$$config.toml -j $(JOBS) || status=1; \
+	done; \
 	echo "--- signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -9,6 +9,10 @@ vss_bias_s vss_bias_s 0 0
 vss_amp_s vss_amp_s 0 0
 vss_bias_b vss_bias_b 0 0
 vss_amp_b vss_amp_b 0 0
+vdda_lo vdda_lo 0 {vdd}
+vdda_hi vdda_hi 0 {vdd}
+vss_amp_lo vss_amp_lo 0 0
+vss_amp_hi vss_amp_hi 0 0
 
 * control pins through a source resistance
 ven en_drv 0 {vdd}
@@ -28,14 +32,30 @@ xbias_b vdda_b vss_bias_b en boost_b src_b xo_bias
 xamp_b vdda_b vss_amp_b src_b xin_b xout_b en hold xo_amp
 c0_b xin_b xout_b 2p
 
+* Boost bias with the amplifier current 20% lower and 20% higher. The ideal sources are
+* set from the boost current once the operating point is known.
+xbias_lo vdda_lo 0 en boost_b src_lo xo_bias
+xamp_lo vdda_lo vss_amp_lo src_lo xin_lo xout_lo en hold xo_amp
+c0_lo xin_lo xout_lo 2p
+itrim_lo src_lo 0 dc 0
+xbias_hi vdda_hi 0 en boost_b src_hi xo_bias
+xamp_hi vdda_hi vss_amp_hi src_hi xin_hi xout_hi en hold xo_amp
+c0_hi xin_hi xout_hi 2p
+itrim_hi vdda_hi src_hi dc 0
+
 * AC current probes, one terminal at a time
 iin_s 0 xin_s dc 0 ac 1
 iout_s 0 xout_s dc 0 ac 0
 iin_b 0 xin_b dc 0 ac 1
 iout_b 0 xout_b dc 0 ac 0
+iin_lo 0 xin_lo dc 0 ac 1
+iout_lo 0 xout_lo dc 0 ac 0
+iin_hi 0 xin_hi dc 0 ac 1
+iout_hi 0 xout_hi dc 0 ac 0
 
 .control
 save v(xin_s) v(xout_s) v(xin_b) v(xout_b) v(src_s) v(src_b) i(vss_bias_s) i(vss_amp_s) i(vss_bias_b) i(vss_amp_b)
++ v(xin_lo) v(xout_lo) v(xin_hi) v(xout_hi) i(vss_amp_lo) i(vss_amp_hi)
 op
 let xin_v = v(xin_s)
 let xout_v = v(xout_s)
@@ -45,13 +65,21 @@ let ref_ua = 1e6 * i(vss_bias_s)
 let amp_ua = 1e6 * i(vss_amp_s)
 let amp_boost_ua = 1e6 * i(vss_amp_b)
 print xin_v xout_v src_v src_boost_v ref_ua amp_ua amp_boost_ua
+let trim = 0.2 * i(vss_amp_b)
+set trim = $&trim
+alter itrim_lo dc = $trim
+alter itrim_hi dc = $trim
 
 * Z matrix of each xin/xout pair from two excitations
 ac lin 1 24e6 24e6
 alter iin_s acmag=0
 alter iin_b acmag=0
+alter iin_lo acmag=0
+alter iin_hi acmag=0
 alter iout_s acmag=1
 alter iout_b acmag=1
+alter iout_lo acmag=1
+alter iout_hi acmag=1
 ac lin 1 24e6 24e6
 
 * Rn across the pair; gm from the non-reciprocal part of Y
@@ -68,4 +96,23 @@ let z22 = ac2.v(xout_b)
 let rn_boost_ohm = -real(z11 - z12 - z21 + z22)
 let gm_boost_ms = 1e3 * real((z12 - z21) / (z11 * z22 - z12 * z21))
 print rn_ohm rn_boost_ohm gm_ms gm_boost_ms
+let z11 = ac1.v(xin_lo)
+let z21 = ac1.v(xout_lo)
+let z12 = ac2.v(xin_lo)
+let z22 = ac2.v(xout_lo)
+let rn_boost_lo_ohm = -real(z11 - z12 - z21 + z22)
+let gm_boost_lo_ms = 1e3 * real((z12 - z21) / (z11 * z22 - z12 * z21))
+let z11 = ac1.v(xin_hi)
+let z21 = ac1.v(xout_hi)
+let z12 = ac2.v(xin_hi)
+let z22 = ac2.v(xout_hi)
+let rn_boost_hi_ohm = -real(z11 - z12 - z21 + z22)
+let gm_boost_hi_ms = 1e3 * real((z12 - z21) / (z11 * z22 - z12 * z21))
+print rn_boost_lo_ohm rn_boost_hi_ohm gm_boost_lo_ms gm_boost_hi_ms
+
+* trimmed boost currents
+op
+let amp_boost_lo_ua = 1e6 * i(vss_amp_lo)
+let amp_boost_hi_ua = 1e6 * i(vss_amp_hi)
+print amp_boost_lo_ua amp_boost_hi_ua
 .endc

@@ -3,11 +3,14 @@ naichirp chirp core: divided ring frequency at codes 0 and 63
 .include "../design/cap_bank.spice"
 .include "../design/divider.spice"
 .include "../design/inj_driver.spice"
+.include "../design/xo_bias.spice"
+.include "../design/xo_amp.spice"
 .include "crystal.spice"
 
 * supplies
 vcore vddc 0 {vdd}
 vlogic vddd 0 {vdd}
+vamp vdda 0 {vdd}
 vmid mid 0 {vdd/2}
 
 * enables and bank code, from the state machine's buffers
@@ -30,18 +33,23 @@ xbank 0 b0 b1 b2 b3 b4 b5 n1 n2 n3 n4 n5 cap_bank
 xdiv vddc 0 enable ring_out clk clk_b divider
 xdrv vddc 0 enable clk xout inj_driver
 
-* crystal and its load capacitors
-* The 10 Mohm stands in for the amplifier's DC bias on xin, whose feedback switch is open during the chirp.
+* Amplifier on the crystal as in the whole circuit, biased at boost from the start and
+* held while the driver runs
+ramp_on vdda amp_on 1k
+xbias vdda 0 amp_on amp_on amp_src xo_bias
+xamp vdda 0 amp_src xin xout amp_on enable xo_amp
 xq xin xout crystal
-xcin xin 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
-xcout xout 0 sky130_fd_pr__cap_mim_m3_1 w=77.3 l=77.3
-rbias xin mid 10meg
 cw_clk clk 0 5f
 
 .control
-save v(clk) v(mid)
+save v(clk) v(mid) vcore#branch
 tran 50p 530n 0 100p
 let half = v(mid)[0]
+
+* chirp core supply while the driver runs, drawn current positive
+meas tran core_avg avg vcore#branch from=2.5n to=530n
+let vddc_chirp_ua = -core_avg * 1e6
+echo "vddc_chirp_ua = $&vddc_chirp_ua"
 
 * two divided periods at each code
 let t0a = 0

@@ -36,6 +36,8 @@ cdone done 0 20f
 .control
 save v(done) v(xin) v(xout) l.xq.lm#branch vsc#branch
 + v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.drive_en) v(xdut.ring_en)
+* ngspice forces trtol to 1 once XSPICE devices are present, which sets the time points.
+set xtrtol=7
 * The run stops 5.2 us after done, whatever the corner's chirp length.
 stop when v(done) > 0.9
 tran 1n 40u 0 100p
@@ -64,6 +66,13 @@ meas tran late_max max l.xq.lm#branch from=$&window_start to=$&window_end
 meas tran late_min min l.xq.lm#branch from=$&window_start to=$&window_end
 let crystal_5us_ua = (late_max - late_min) / 2 * 1e6
 echo "crystal_5us_ua = $&crystal_5us_ua"
+let growth_5us_pct = (crystal_5us_ua / crystal_ua - 1) * 100
+echo "growth_5us_pct = $&growth_5us_pct"
+
+* chirp core supply during the chirp
+meas tran chirp_avg avg vsc#branch from=$&drive_on to=$&drive_off
+let vddc_chirp_ua = -chirp_avg * 1e6
+echo "vddc_chirp_ua = $&vddc_chirp_ua"
 
 * chirp core after power-down, 96 crystal cycles so the displacement current averages out
 let window_start = done_at + 1u

@@ -22,8 +22,8 @@ XP1c c1 a1 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XN1c c1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt to narrow the dead band at ss cold
 XP1x x1 c1 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; about 10% of the resistor at the slow corners
 XN1x x1 c1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR1 x1 n1 vss sky130_fd_pr__res_high_po_0p69 l=14.4 ; 7.2 kohm, sets the stage delay with the node MIM
-XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=13 m=13 ; the bank's unit cell, so the tuning ratio holds over the MIM corners
+XR1 x1 n1 vss sky130_fd_pr__res_high_po_0p69 l=10.6 ; 5.3 kohm, sets the stage delay with the node MIM
+XC1 n1 vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45 ; one plate, whose edge counts for less over the MIM corners than 2 x 2 units
 
 * stage 2
 XP2h h2 en_b vddc vddc sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -35,8 +35,8 @@ XP2c c2 a2 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XN2c c2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2x x2 c2 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN2x x2 c2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR2 x2 n2 vss sky130_fd_pr__res_high_po_0p69 l=14.4
-XC2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=13 m=13
+XR2 x2 n2 vss sky130_fd_pr__res_high_po_0p69 l=10.6
+XC2 n2 vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 
 * stage 3
 XP3h h3 en_b vddc vddc sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -48,8 +48,8 @@ XP3c c3 a3 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XN3c c3 a3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP3x x3 c3 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN3x x3 c3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR3 x3 n3 vss sky130_fd_pr__res_high_po_0p69 l=14.4
-XC3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=13 m=13
+XR3 x3 n3 vss sky130_fd_pr__res_high_po_0p69 l=10.6
+XC3 n3 vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 
 * stage 4
 XP4h h4 en_b vddc vddc sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -61,8 +61,8 @@ XP4c c4 a4 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XN4c c4 a4 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP4x x4 c4 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN4x x4 c4 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR4 x4 n4 vss sky130_fd_pr__res_high_po_0p69 l=14.4
-XC4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=13 m=13
+XR4 x4 n4 vss sky130_fd_pr__res_high_po_0p69 l=10.6
+XC4 n4 vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 
 * stage 5
 XP5h h5 en_b vddc vddc sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -74,8 +74,8 @@ XP5c c5 a5 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=1.74 as=1.74 pd=1
 XN5c c5 a5 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP5x x5 c5 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN5x x5 c5 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XR5 x5 n5 vss sky130_fd_pr__res_high_po_0p69 l=14.4
-XC5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mult=13 m=13
+XR5 x5 n5 vss sky130_fd_pr__res_high_po_0p69 l=10.6
+XC5 n5 vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 
 * output buffer, from the sharp edge inside stage 5
 XPo1 y1 c5 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; light load on c5
@@ -83,11 +83,4 @@ XNo1 y1 c5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.5
 XPo2 out y1 vddc vddc sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; drives the divider clock inverter and wire
 XNo2 out y1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* wire estimate
-cw_n1 n1 vss 3f
-cw_n2 n2 vss 3f
-cw_n3 n3 vss 3f
-cw_n4 n4 vss 3f
-cw_n5 n5 vss 3f
-cw_out out vss 2f
 .ends ring_osc

@@ -25,8 +25,9 @@ xms2 st nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20
 xms3 pb st vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms4 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* power-down clamps
-xoff_pb pb en vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Power-down clamps. Every PMOS switch on pb or pbb is hvt, because a pfet_01v8 at l = 0.15
+* leaks enough at fast_hot to trim the mirror.
+xoff_pb pb en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_nb nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * amplifier mirror, 27 fingers for 128 uA steady, L = 1 for output resistance
@@ -35,8 +36,8 @@ xma amp_src pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=27 ad=1.16 as=1.16 pd
 * boost fingers, 41 more for 321 uA; gates switched between pb and vdda so that
 * no switch sits in the current path at 1.62 V
 xtg_n pbb boost pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtg_p pbb boostb pb vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoff_pbb pbb boost vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtg_p pbb boostb pb vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoff_pbb pbb boost vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb amp_src pbb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=41 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimates

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases C1 and C2. The table keeps each case, its severity, the fix taken, and the run or test that covers it today. "Not covered yet" means exactly that: no run in the project shows the fix at work so far.
+The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases C1 and C2, and the first cut's own figures gave a second round, F1 to F3 and R13 to R25. The table keeps each case, its severity, the fix taken, and the run or test that covers it today. "Not covered yet" means exactly that: no run in the project shows the fix at work so far.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,83 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - moderate
      - While en is low a switch of about 800 ohm damps the crystal across XIN and XOUT.
      - Damping path built in xo_amp (poly resistor behind a switch). The project's row restart_off_time (ringdown bench, at most 400 us to fall from 1.3 mA to 2 uA) gives 318 to 351 us over the five corners.
+   * - F1
+     - After the driver released, the motional current grew 1.2% in 5 us at slow_hot and 11.5% at typical, against 17% and 20% from Rn at boost. XIN kept an unsettled level through the chirp because the feedback resistor opened before XIN reached the pair's trip point.
+     - serious
+     - A full-size replica of the pair (input tied to output, on only while hold is high) holds XIN at the trip point through a transmission gate and a res_high_po_0p35 of l = 25 (22 to 30 kohm over the corners).
+     - The system bench prints growth_5us_pct and the project's row handover_growth holds it at 12% or more at every corner. The replica bench and the row handover_gm hold the pair's gm at hand-over at 90% of its own or more over 12 samples at slow_hot and fast_cold (lowest 97.1%).
+   * - F2
+     - First-order start-up from the first cut: slow_hot at 1.31 of typical (12.2 against 21.6 uA injected, a 19.1 against 13.1 us chirp).
+     - serious
+     - Hand-over repaired (F1), the pair cut off from the driver (R20), the ring retuned so that the slow corners end their sweep sooner (ratio 3.1 and last code 9.4 MHz at slow_hot), and every term printed per corner.
+     - The first-order table per corner in the design notes, from the system runs named there. @F2COVER@ The goals startup_spread_high and startup_spread_low wait for the model.
+   * - F3
+     - The whole-circuit run took 23 CPU minutes at typical, its time points set by ngspice forcing trtol to 1 for XSPICE decks.
+     - serious
+     - `set xtrtol=7` with a 100 ps maximum step, checked against a run at half the step.
+     - @F3COVER@
+   * - R13
+     - A replica tied to XIN at low impedance adds about 200 ohm in series with the crystal's arm while the driver holds XOUT.
+     - serious
+     - The replica reaches XIN through 22 to 30 kohm (about 10 ohm of added loss).
+     - function at every corner in CI, and the injected current in the first-order table.
+   * - R14
+     - The boost cannot sit at the Rn peak at every corner. The peak follows the MIM and the constant-gm bias follows 1/R.
+     - serious
+     - The boost stays where the fast corners sit at their own peak.
+     - amp_rn prints Rn at boost and with the boost current 20% lower and higher (rn_boost_lo_ohm, rn_boost_hi_ohm) at every corner. fast_cold reads 868.5, 868.8 and 854.8 ohm (at the peak), slow_hot 690.9, 756.0 and 800.4 ohm (still rising). Rn - Rm at boost, worst over typical, is 0.876 (slow_hot).
+   * - R15
+     - 8 CPU minutes for the whole-circuit run was below ngspice's floor, and the CI table's 150 minutes would be about 230.
+     - serious
+     - Fewer time points (F3) and a CI budget of about 190 CPU minutes.
+     - As F3. The README gives CI's wall and CPU time.
+   * - R16
+     - Per-unit routes in an interleaved bank would add bottom-plate capacitance on every open bit and take slow_hot's top under 28 MHz.
+     - serious
+     - Each bit is one group with a merged bottom plate and its switch beside it, in one array per node with a ring of dummies. The plate estimate (0.44 fF a unit) went into the schematic before drawing, and was removed once the bank was drawn and LVS-clean.
+     - chirp_top and chirp_top_mismatch on the extracted core: 29.13 MHz at slow_hot, 29.06 MHz at worst over 12 samples.
+   * - R17
+     - With boost dropped at one fixed time in every run, the run without injection loses boost early and the speedup reads high.
+     - serious
+     - The run without injection keeps boost on until its own 90%.
+     - Not covered yet. The model is not built (signoff/pending).
+   * - R18
+     - Ring units and bank units drawn as one array would cross two cells, each checked by LVS on its own.
+     - moderate
+     - Each cell draws its own capacitors. The ring's fixed capacitor is one plate a node, drawn in ring_osc.
+     - LVS of ring_osc and cap_bank, each in its own configuration (signoff/ring_osc.toml, signoff/cap_bank.toml).
+   * - R19
+     - Extraction of the bank and the planted faults' reruns cost more CPU than planned.
+     - moderate
+     - Drawn-core and fault lines of the CPU table raised.
+     - CI's CPU time in the README.
+   * - R20
+     - While the driver runs, the pair's PMOS conducts between XOUT and amp_src's 80 pF, and the driver moves three to five times C2's charge on every edge. The chirp bench did not load XOUT with the amplifier.
+     - serious
+     - The pair's PMOS source and well move to their own node, with an 800 um switch from amp_src that opens while hold is high. The NMOS also needed a foot switch (design notes). The chirp bench loads XOUT and XIN with xo_bias and xo_amp as the whole circuit does.
+     - The chirp and system benches print vddc_chirp_ua: 826 uA at typical in the chirp bench, against 3231 uA with the first amplifier.
+   * - R21
+     - Tie hold to done instead of drive_en and the amplifier never takes over, while every row still passed.
+     - serious
+     - The growth after release gets a row.
+     - handover_growth in the system bench at every corner.
+   * - R22
+     - The chirp's third harmonic ends inside the crystal's band at the slow corners (last code near 8.5 MHz at slow_hot).
+     - serious
+     - Ring spread at code 63 lowered to 2.07 (one MIM plate a node) and the ring retuned, so slow_hot's last code is 9.40 MHz and fast_cold's 19.51 MHz.
+     - The project's row third_harmonic_clear (chirp.bottom_mhz at least 9.17 MHz, 12 samples at slow_cold and slow_hot, extracted): 9.38 MHz at worst. chirp_bottom_mismatch: 19.61 MHz at worst.
+   * - R23
+     - With en high and rst_n low the ring ran at code 0 through the whole reset.
+     - moderate
+     - ring_en is en and rst_n and not done.
+     - tb_chirp_fsm and tb_reset (reset.ring_en_in_reset, held at 0 by the project's row reset_ring_off), and test_reset_keeps_ring_off in tests/test_logic.py.
+   * - R24
+     - The chirp bench sees codes 0 and 63 only, so a dead inner bit passes, and the step at 24 MHz is never measured.
+     - moderate
+     - bench/step.sp steps each bit alone and the four codes around the 24 MHz crossing.
+     - The project's rows chirp_step (at most 3%) and chirp_step_positive (at least 0.1%) at every corner. chirp_step misses at slow_hot with 3.16% after three attempts and is listed in signoff/pending.
+   * - R25
+     - Three pfet_01v8 at l = 0.15 on pb leak enough at fast_hot to trim the mirror.
+     - moderate
+     - The three switches are pfet_01v8_hvt.
+     - amp_rn at fast_hot (Rn at boost 761 ohm).

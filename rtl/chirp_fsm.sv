@@ -1,7 +1,8 @@
 // Chirp sequencer for the ring's capacitor bank, clocked by the divided ring.
 // After reset it holds each bank code from 0 to 63 for N = 2 (cycles + 1)
 // clock cycles with the injection driver enabled, then raises done, which
-// stops the ring and so its own clock. en or rst_n low resets it at once, and
+// stops the ring and so its own clock. The ring also stays off while rst_n
+// is low. en or rst_n low resets it at once, and
 // the release goes through a two-stage synchroniser on clk.
 
 `timescale 1ns / 1ps
@@ -86,6 +87,6 @@ module chirp_fsm (
     // Outputs
     assign drive_en = (state == CHIRP);
     assign done     = (state == DONE);
-    assign ring_en  = en & ~done;
+    assign ring_en  = en & rst_n & ~done;
 
 endmodule

@@ -78,7 +78,7 @@ module tb_chirp_fsm;
         want_code  = ref_code();
         want_drive = (ref_phase == REF_CHIRP);
         want_done  = (ref_phase == REF_DONE);
-        want_ring  = en && !want_done;
+        want_ring  = en && rst_n && !want_done;
 
         if (code !== want_code || drive_en !== want_drive ||
             done !== want_done || ring_en !== want_ring) begin
@@ -200,7 +200,7 @@ module tb_chirp_fsm;
         #(PERIOD / 4);
         rst_n = 1'b0;
         #0.1;
-        if (code !== 6'd0 || drive_en !== 1'b0 || done !== 1'b0 || ring_en !== 1'b1) begin
+        if (code !== 6'd0 || drive_en !== 1'b0 || done !== 1'b0 || ring_en !== 1'b0) begin
             failures++;
             $display("%0t rst_n low in chirp: outputs not reset", $time);
         end

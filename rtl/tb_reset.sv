@@ -7,6 +7,7 @@ module tb_reset;
     localparam real PERIOD = 20.0;
 
     int unknown_outputs = 0;
+    int ring_en_in_reset = 0;
 
     // Power-up cases
     // dut_early takes en and rst_n from declaration values, which exist
@@ -55,6 +56,14 @@ module tb_reset;
         unknown_outputs += count;
     endtask
 
+    // en is high from power-up, so only rst_n keeps the ring off here
+    task automatic check_ring_off(input string where);
+        if (ring_en_early !== 1'b0 || ring_en_late !== 1'b0) begin
+            ring_en_in_reset++;
+            $display("%0t %s: ring_en %b %b with rst_n low", $time, where, ring_en_early, ring_en_late);
+        end
+    endtask
+
     initial begin
         en_late    = 1'b1;
         rst_n_late = 1'b0;
@@ -62,8 +71,10 @@ module tb_reset;
         // In reset
         #(PERIOD * 0.3);
         count_unknown("in reset, no clock yet");
+        check_ring_off("in reset, no clock yet");
         #(PERIOD * 3);
         count_unknown("in reset");
+        check_ring_off("in reset");
 
         // Released
         rst_n_early = 1'b1;
@@ -83,6 +94,7 @@ module tb_reset;
         end
 
         $display("unknown_outputs = %0d", unknown_outputs);
+        $display("ring_en_in_reset = %0d", ring_en_in_reset);
         $finish;
     end
 

@@ -113,6 +113,12 @@ def test_reset_bench(icarus):
     assert unknown == 0, output
 
 
+def test_reset_keeps_ring_off(icarus):
+    count, output = run_bench(
+        RTL / "tb_reset.sv", RTL / "chirp_fsm.sv", BUILD / "tb_reset.vvp", "ring_en_in_reset")
+    assert count == 0, output
+
+
 @pytest.mark.parametrize("fault, testbench, figure", [
     ("fsm_short_dwell.patch", "tb_chirp_fsm.sv", "failures"),
     ("fsm_sync_without_reset.patch", "tb_reset.sv", "unknown_outputs"),

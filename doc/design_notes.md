@@ -87,3 +87,49 @@ In the CI run the motional current 5 us after the driver released had grown by 1
 ## Bank code for the plot broke the whole-circuit deck
 
 The first complete system run measured every figure and then failed on the line that builds the bank code for the plot, with "ambiguous output redirect". In an ngspice control script a bare `>` is output redirection, not a comparison. The deck compares with `gt`.
+
+## Ring spread held up by the MIM's edge, not by the transistors
+
+With the bank's bottom-plate estimate in the schematic, the ring spread 2.12 at code 63 (fast_cold over slow_hot), and both the third-harmonic row (last code at least 9.17 MHz at the slow corners) and the 3% step row needed about 2.0. Widening the stage drivers (XP*x and XN*x at 10, 20 and 30 um) moved code 63's spread only from 2.12 to 2.11 and 2.10, so the transistors were not the cause. The kit's MIM corner moves both the capacitance per area (2.0 fF/um2, plus or minus 11%) and the plate's edge (dw from 0.055 to 0.245 um), and on a 2 x 2 um unit the edge term makes the capacitance corner 1.50 rather than 1.25. With the resistor's 1.34 that alone is 2.0, and the poly's temperature coefficient adds the rest between fast_cold and slow_hot.
+
+The ring's fixed node capacitance is now one 8.45 x 8.45 um plate a node instead of 13 to 18 units, which cut code 63's spread to 2.04 on the schematic and code 0's from 2.00 to 1.84. The bank keeps its 2 x 2 um units, which the binary weights need. The resistor went to l = 10.6 (5.3 kohm) to put slow_hot's last code at 9.40 MHz and fast_cold's at 19.51 MHz, both extracted.
+
+## Chirp step at the slow corners
+
+The step row holds the largest step between the four codes around the 24 MHz crossing at 3% or less. At the slow corners the ring crosses 24 MHz at code 5 to 7, where each code adds the most relative capacitance. Each attempt was run with `signoff sim signoff/naichirp.toml step` (and chirp) at slow_hot and fast_cold.
+
+| Attempt | Change | slow_hot step | fast_cold bottom | slow_hot top |
+|---|---|---|---|---|
+| 1 | Stage drivers 10, 20, 30 um wide (13 fixed units, bank estimate in the schematic) | about 3.6% at every width | 17.9 to 18.0 MHz | 28.9 to 29.7 MHz |
+| 2 | More fixed units and a shorter resistor (15 and 17 units) | 3.16% and 3.09% | 19.95 and 20.58 MHz | 33.9 and 32.5 MHz |
+| 3 | One plate a node, bank bits 0 and 1 enlarged, resistor 10.6 um (extracted core) | 3.16% (2.86% at slow_cold) | 19.51 MHz | 29.13 MHz |
+
+The step at a slow corner is about (ratio - 1)/(63 ratio) times 24 MHz over the last code's frequency, so with the last code held at or under 20 MHz at fast_cold by chirp_bottom, and the spread at 2.07, it cannot come below about 3.1% at slow_hot without pushing chirp_top under 28 MHz there. The row stays listed in signoff/pending with its best figure, 3.16% at slow_hot.
+
+## Bank bits short by their own plate wiring
+
+The first drawn bank switched only 0.86 units on bit 0 and 1.88 on bit 1, so code 7 to 8 stepped 1.3 to 1.5 LSB. Each open bit keeps its plate, riser and switch drain (about 1.2 fF at bit 0, more than twice the 0.44 fF plate estimate) in series with the MIM, and that part hardly grows with the bit. The fix was a narrower met2 riser and a short via2 tab, which cut the overhead by a quarter, and then slightly larger units for bit 0 (2.1 um) and bit 1 (2.04 um). Bit 0 now switches 48.8 to 49.4% of bit 1 and code 7 to 8 steps 1.09 to 1.17 LSB. The row bank_lsb_share in signoff/cap_bank.toml holds bit 0 at 48% of bit 1 or more.
+
+## Step bench too coarse at the fast corners
+
+The first step bench used a fixed 100 ps maximum step and read the period over two cycles. At fast_cold, where the ring runs near 110 MHz at code 0, bit 1 alone came out 4.56% against 6.12% at 20 ps. The bench now sets the maximum step to 1/300 of the expected period for each code and reads three periods after two. At slow_hot and fast_cold it agrees with a 20 ps run within 0.05% on every bit.
+
+## Drawn ring 17% slower than its schematic
+
+The first drawing of the ring ran the node wires along one row of five stages, with 16 fF on n1 to n4 and 28 fF on n5 (the return wire), against 3 fF estimated. The extracted ring ran 17% slower than the schematic. The stages are now placed in the order 3, 2, 4, 1, 5, with stages 1 and 2 mirrored, so every node runs about one stage pitch, and each node's fixed capacitor is one plate with a single met4 pad. The node wiring is now 6.9 to 7.5 fF on all five nodes.
+
+## Pair loaded the driver during the chirp
+
+With the pair's PMOS cut off from amp_src while the driver runs, the NMOS still sank 1.87 mA on average from xout, and xout's high level was 1.68 V. Its gate was held at the trip point while xin coupled up with xout. A foot switch on the NMOS (open while hold is high) brought xout back to 1.80 V and vddc's current during the chirp at typical from 2.59 mA to 0.83 mA (chirp bench).
+
+## Replica offset six times too large under mismatch
+
+The first replica had an offset sigma of 5.3 mV against the pair, and gm at hand-over went down to 91% over 12 samples. The kit's mismatch scales with 1/sqrt(w l mult), and mult defaults to 1, so every m= array got the mismatch of one finger. The pair, the replica and their switches now carry mult equal to m, which gives a sigma of 0.8 to 0.9 mV. A 0.7 mV fixed offset came from the replica's foot switch, which had no counterpart in the pair, and the pair's NMOS foot switch now matches it. The xo_bias mirrors still carry m without mult, which overstates their mismatch.
+
+## Driver pull-up weakest at fast_cold
+
+The drawn driver missed its 50 ohm output resistance at fast_cold with a 120 um pull-up (73 ohm on the rising tail). The kit's hvt PMOS is weaker at ff and -40 C than at ss (66 ohm DC against 44 ohm at slow_cold). The pull-up is now 200 um, 44 ohm at fast_cold and 49 ohm at ff, 1.62 V and 125 C (crossing run).
+
+## Layout rule misses met while drawing
+
+Magic and KLayout found: a p-device poly contact 0.20 um from diffusion (needs 0.235 for the p implant), mcon enclosed by 0.045 um at the met1 strip ends, met1 stubs of neighbouring tracks 0.10 um apart at a 0.42 um pitch (now 0.46), via2 closer than 0.1 um to capm as Magic measures it, and implant spacing across the gap between two facing stages (the implants are now joined). Magic also counts met4 over capm as extra capacitance on top of the MIM model's own, 0.73 fF a unit with a full cover, so the plates are now taken up through small pads.
