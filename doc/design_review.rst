@@ -91,12 +91,12 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - First-order start-up from the first cut: slow_hot at 1.31 of typical (12.2 against 21.6 uA injected, a 19.1 against 13.1 us chirp).
      - serious
      - Hand-over repaired (F1), the pair cut off from the driver (R20), the ring retuned so that the slow corners end their sweep sooner (ratio 3.1 and last code 9.4 MHz at slow_hot), and every term printed per corner.
-     - The first-order table per corner in the design notes, from the system runs named there. @F2COVER@ The goals startup_spread_high and startup_spread_low wait for the model.
+     - The first-order table per corner in the design notes, from the system runs named there. The crystal current at the chirp's end is 19.2 to 34.5 uA over the corners, 0.85 and 0.93 of typical at slow_cold and slow_hot (CI run of commit b42e457). The estimate gives 1.17 and 1.19 of typical there, above the 1.15 target, and signoff/pending lists it. The goals startup_spread_high and startup_spread_low wait for the model.
    * - F3
      - The whole-circuit run took 23 CPU minutes at typical, its time points set by ngspice forcing trtol to 1 for XSPICE decks.
      - serious
      - `set xtrtol=7` with a 100 ps maximum step, checked against a run at half the step.
-     - @F3COVER@
+     - The design notes record the runs at 200, 100 and 50 ps and at other xtrtol values. At 100 ps the run takes 19.8 CPU minutes at typical and 18 to 32 at the other corners, above the budget's 12 and 18, and signoff/pending lists it. The README gives CI's wall and CPU time.
    * - R13
      - A replica tied to XIN at low impedance adds about 200 ohm in series with the crystal's arm while the driver holds XOUT.
      - serious
@@ -156,7 +156,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - The chirp bench sees codes 0 and 63 only, so a dead inner bit passes, and the step at 24 MHz is never measured.
      - moderate
      - bench/step.sp steps each bit alone and the four codes around the 24 MHz crossing.
-     - The project's rows chirp_step (at most 3%) and chirp_step_positive (at least 0.1%) at every corner. chirp_step misses at slow_hot with 3.16% after three attempts and is listed in signoff/pending.
+     - The project's rows chirp_step (at most 3%) and chirp_step_positive (at least 0.1%) at every corner. chirp_step misses at slow_hot and slow_cold with 3.16% and 3.14% after three attempts and is listed in signoff/pending.
    * - R25
      - Three pfet_01v8 at l = 0.15 on pb leak enough at fast_hot to trim the mirror.
      - moderate

@@ -102,7 +102,7 @@ The step row holds the largest step between the four codes around the 24 MHz cro
 |---|---|---|---|---|
 | 1 | Stage drivers 10, 20, 30 um wide (13 fixed units, bank estimate in the schematic) | about 3.6% at every width | 17.9 to 18.0 MHz | 28.9 to 29.7 MHz |
 | 2 | More fixed units and a shorter resistor (15 and 17 units) | 3.16% and 3.09% | 19.95 and 20.58 MHz | 33.9 and 32.5 MHz |
-| 3 | One plate a node, bank bits 0 and 1 enlarged, resistor 10.6 um (extracted core) | 3.16% (2.86% at slow_cold) | 19.51 MHz | 29.13 MHz |
+| 3 | One plate a node, bank bits 0 and 1 enlarged, resistor 10.6 um (extracted core) | 3.16% (3.14% at slow_cold) | 19.51 MHz | 29.13 MHz |
 
 The step at a slow corner is about (ratio - 1)/(63 ratio) times 24 MHz over the last code's frequency, so with the last code held at or under 20 MHz at fast_cold by chirp_bottom, and the spread at 2.07, it cannot come below about 3.1% at slow_hot without pushing chirp_top under 28 MHz there. The row stays listed in signoff/pending with its best figure, 3.16% at slow_hot.
 
@@ -133,3 +133,40 @@ The drawn driver missed its 50 ohm output resistance at fast_cold with a 120 um 
 ## Layout rule misses met while drawing
 
 Magic and KLayout found: a p-device poly contact 0.20 um from diffusion (needs 0.235 for the p implant), mcon enclosed by 0.045 um at the met1 strip ends, met1 stubs of neighbouring tracks 0.10 um apart at a 0.42 um pitch (now 0.46), via2 closer than 0.1 um to capm as Magic measures it, and implant spacing across the gap between two facing stages (the implants are now joined). Magic also counts met4 over capm as extra capacitance on top of the MIM model's own, 0.73 fF a unit with a full cover, so the plates are now taken up through small pads.
+
+## Maximum step of the whole-circuit run
+
+ngspice forces trtol to 1 in a deck with XSPICE devices, and `set xtrtol` overrides that. Each run below is `signoff sim signoff/naichirp.toml system --corner typical` alone at one setting, on the committed circuit with the extracted core (2026-12-23), with its user CPU time.
+
+| xtrtol | Maximum step | crystal_ua | growth_5us_pct | CPU minutes |
+|---|---|---|---|---|
+| 7 | 200 ps | 25.87 | 17.26 | 12.0 |
+| 7 | 100 ps | 22.98 | 15.72 | 19.8 |
+| 7 | 50 ps | 22.91 | 18.23 | 47.5 |
+| 5 | 200 ps | 23.71 | 16.05 | 15.4 |
+| 4 | 300 ps | 24.79 | 17.17 | 14.6 |
+| 3 | 200 ps | 22.97 | 15.59 | 19.8 |
+| 3 | 100 ps | 23.07 | 16.18 | 26.9 |
+| forced to 1 | 200 ps | 22.72 | 15.45 | 27.8 |
+
+The two xtrtol = 7 runs at 200 and 100 ps ran before bank bits 0 and 1 got their larger units, and the others after. The CI run of the final circuit at 100 ps gives 22.66 uA and 15.54%, against 22.91 uA and 18.23% at 50 ps.
+
+The crystal current depends on where the codes fall against the crystal's resonance, so a ring period off by a few tenths of a percent moves it by several percent. At xtrtol = 7 the 200 ps run is 12.6% above the 100 ps run, so 200 ps fails the half-step test. At 100 ps the crystal current is within 1.1% of the 50 ps run, but growth_5us_pct is 15.54 against 18.23, 14.8% lower, so 100 ps passes the half-step test for the crystal current and fails it for the growth. No step that fits the CPU budget passes it for the growth, and the 50 ps run is too long for CI (47.5 CPU minutes at typical, over the bench's 40-minute limit at the time). The whole-circuit run therefore stays at xtrtol = 7 and 100 ps, at 19.8 CPU minutes at typical, 29.1 and 30.1 at slow_hot and slow_cold, and 18.4 and 31.5 at fast_hot and fast_cold, against the 12 and 18 minutes of the budget.
+
+## First-order start-up per corner
+
+The estimate is T = t_chirp + 2 Lm/(Rn - Rm) ln(1.17 mA / I_inj), with Lm = 11 mH and Rm = 60 ohm. t_chirp, I_inj (crystal_ua) and growth_5us_pct come from the system bench and Rn at boost from the amp_rn bench, all in the CI run of commit b42e457 (`.ci/run` on a clean clone, 2026-12-23). It leaves out the hand-over dip and the boost release, and it gives way to the start-up model once that exists.
+
+| Corner | Chirp (us) | Crystal current at the chirp's end (uA) | growth_5us_pct | Rn at boost (ohm) | T (us) | Over typical |
+|---|---|---|---|---|---|---|
+| typical | 12.64 | 22.66 | 15.5 | 855 | 121.8 | 1.00 |
+| slow_cold | 17.60 | 19.21 | 12.6 | 781 | 143.0 | 1.17 |
+| slow_hot | 18.13 | 20.96 | 11.4 | 756 | 145.3 | 1.19 |
+| fast_cold | 8.94 | 34.51 | 18.6 | 869 | 104.8 | 0.86 |
+| fast_hot | 9.78 | 29.22 | 13.6 | 761 | 125.5 | 1.03 |
+
+The injected current now meets its budget at every corner (at least 15 uA, and 0.85 and 0.93 of typical at slow_cold and slow_hot, against 0.8), up from 14.3 and 12.2 uA in the first cut. The slow corners still come out at 1.17 and 1.19 of typical against the 1.15 target, and most of it is the growth term, 127 us at slow_hot against 109 us at typical, because Rn at boost is 756 ohm there against 855 ohm (R14). The chirp's length adds the rest (18.1 against 12.6 us).
+
+## Dip in the motional current at hand-over
+
+In every whole-circuit run the amplitude first falls for about 0.5 us after the driver releases and then grows at the rate that Rn at boost gives (3.1%/us at slow_hot). At slow_hot the dip is 3% (20.96 uA before the release, 20.33 uA 0.5 us after), and growth_5us_pct comes out at 11.38% against the row's 12%. With the first ring, which ended its sweep at 8.1 MHz, slow_hot gave 15.1% with the same amplifier and no dip. We think the dip is XOUT's step from the driver's last rail to the pair's operating point at release, which moves the motional current by about 0.5 uA (0.9 V times the square root of Cm/Lm) with a sign set by the crystal's phase, but no run has confirmed it yet. Part of the dip belongs to the integration: at typical the 50 ps run gives 18.23% against 15.54% at 100 ps (see the maximum step above), so slow_hot's 11.38% is likely low. handover_growth stays listed in signoff/pending until a run at a finer step, or a hand-over without the dip, shows it met.
