@@ -54,7 +54,6 @@ let codes[5] = 8
 let codes[6] = 16
 let codes[7] = 32
 let periods = vector(12)
-let count = 8
 let index = 0
 let expected = 60n
 while index < 12
@@ -88,7 +87,6 @@ while index < 12
     let codes[9] = first + 1
     let codes[10] = first + 2
     let codes[11] = first + 3
-    let count = 12
   end
   let code = codes[index]
   let on0 = floor(code / 1) - 2 * floor(code / 2)

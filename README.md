@@ -19,46 +19,67 @@ The crystal is off chip. In the benches it is a model with Lm 11 mH, Cm 4 fF, Rm
 
 ## Results
 
-Every figure below comes from one run: `signoff run` inside `.ci/run` on a clean clone of commit b688a68 (2026-12-22), with the schematic netlists (junction areas and estimated wire loads). No block is drawn yet, so the rows that the specification holds after extraction are met on the schematic only. The start-up model and the state machine's flow are not built yet. Worst is over the five corners (typical, slow_cold, slow_hot, fast_cold, fast_hot) and, for the mismatch rows, over 12 fixed-seed samples at each named corner.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 6f9e840 (2026-12-23), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are drawn (layout/chirp_core.py) and simulated as Magic's extracted netlists with capacitance. The reference, the amplifier and the state machine's buffers are schematics with junction areas and estimated wire loads. Worst is over the five corners (typical, slow_cold, slow_hot, fast_cold, fast_hot) and, for the mismatch rows, over 12 fixed-seed samples at each named corner. Rows marked as the project's own are not in the specification.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
-| chirp_top, divided ring at code 0 | at least 28 MHz | 47.27 | 32.98 (slow_hot) | schematic |
-| chirp_bottom, divided ring at code 63 | at most 20 MHz | 12.35 | 17.96 (fast_cold) | schematic |
-| chirp_top_mismatch | at least 28 MHz | | 32.74 (slow_hot, sample 2) | schematic |
-| chirp_bottom_mismatch | at most 20 MHz | | 18.09 (fast_cold, sample 12) | schematic |
-| negative_resistance, steady bias | at least 400 ohm | 589 | 461 (slow_hot) | schematic |
-| frequency_shift over V and T | at most 20 ppm | 1.07 | 6.13 (fast_hot) | schematic |
+| chirp_top, divided ring at code 0 | at least 28 MHz | 40.50 | 29.13 (slow_hot) | extracted core |
+| chirp_bottom, divided ring at code 63 | at most 20 MHz | 13.60 | 19.51 (fast_cold) | extracted core |
+| chirp_top_mismatch | at least 28 MHz | | 29.06 (slow_hot, sample 10) | extracted core |
+| chirp_bottom_mismatch | at most 20 MHz | | 19.61 (fast_cold, sample 12) | extracted core |
+| negative_resistance, steady bias | at least 400 ohm | 586 | 456 (slow_hot) | schematic |
+| frequency_shift over V and T | at most 20 ppm | 3.68 | 7.84 (fast_hot) | schematic |
 | steady_power, ring off, boost low | at most 400 uW | 249 | typical only | schematic |
-| powerdown_leakage of the chirp core | at most 1 uA | | 0.071 (fast_hot only) | schematic |
-| bias_startup | at most 5 us | 0.18 | 0.42 (slow_cold) | schematic |
+| powerdown_leakage of the chirp core | at most 1 uA | | 0.051 (fast_hot only) | extracted core |
+| bias_startup | at most 5 us | 0.19 | 0.44 (slow_cold) | schematic |
 | bias_stability, loop gain peak | at most 0.8 | 0.35 | 0.36 (slow_cold) | schematic |
-| function_typical, crystal current at chirp end, N = 4 | at least 10 uA | 21.6 | typical only | schematic |
-| function, the same at every corner | at least 10 uA | 21.6 | 12.2 (slow_hot) | schematic |
-| function_powerdown, core current after the chirp | at most 1 uA | 0.017 | 0.075 (fast_hot) | schematic |
-| logic_bench, failures | 0 | 0 | | RTL, Icarus |
-| logic_reset, unknown outputs | 0 | 0 | | RTL, Icarus |
-| restart_off_time (project's own row) | at most 400 us | 318 | 351 (slow_hot) | schematic |
+| function_typical, crystal current at chirp end, N = 4 | at least 10 uA | 22.66 | typical only | whole circuit, extracted core |
+| function, the same at every corner | at least 10 uA | 22.66 | 19.21 (slow_cold) | whole circuit, extracted core |
+| function_powerdown, core current after the chirp | at most 1 uA | 0.0034 | 0.048 (fast_hot) | whole circuit, extracted core |
+| logic_bench, logic_reset | 0 | 0 | | RTL, Icarus |
+| restart_off_time (project's own) | at most 400 us | 318 | 350 (slow_hot) | schematic |
+| handover_growth, growth in the 5 us after release (project's own) | at least 12% | 15.54 | **11.38 (slow_hot), missed** | whole circuit, extracted core |
+| handover_gm, pair's gm at hand-over (project's own) | at least 90% | | 97.1 (fast_cold, sample 10) | schematic |
+| reset_ring_off (project's own) | 0 | 0 | | RTL, Icarus |
+| chirp_step, largest step around 24 MHz (project's own) | at most 3% | 2.08 | **3.16 (slow_hot), missed**; 3.14 at slow_cold | extracted core |
+| chirp_step_positive (project's own) | at least 0.1% | 1.82 | 1.17 (fast_cold) | extracted core |
+| third_harmonic_clear, last code at the slow corners (project's own) | at least 9.17 MHz | | 9.38 (slow_hot, sample 5) | extracted core |
 | speedup, model_agreement, start-up spread | see signoff/pending | | | model not built |
 | flow_setup, flow_hold, flow_routing | see signoff/pending | | | flow not built |
 
-The ring's spread over the corners at code 0 is 2.06 (67.9 MHz at fast_cold over 33.0 MHz at slow_hot), printed as the goal ring_spread. The architecture's budget is 2.0, and the design notes say why it is missed. CI took 2107 s of wall time on 8 cores in that run, most of it the five whole-circuit runs side by side. The CI run of commit 5745af2 (2026-12-23) gave the same figures in 1867 s.
+The drawn cells, each in its own configuration at typical, slow_hot and fast_cold, have no DRC violation in KLayout's deck or Magic's rules and match their schematics in LVS. Each carries one row of its own.
 
-Several of the architecture's budgets, which carry margin for the model and the layout, are not met yet by this first cut, although every row above that is built passes. The figures below come from the same CI run, except two: the 2.28% step was measured at typical with an earlier version of the chirp bench (signoff sim, four periods at codes 21 and 22, schematic), and the 23 CPU minutes are the time of one `signoff sim` run of the system bench at typical, alone on the machine.
+| Cell | Area | Wiring | Row | Limit | Worst |
+|---|---|---|---|---|---|
+| ring_osc | 2448 um2 | 247 fF | ring alone, with a clock inverter on out | 83 to 112, 58.6 to 79.3, 115 to 156 MHz | 97.6, 69.0, 135.5 MHz |
+| cap_bank | 7058 um2 | 546 fF | bank_swing, code 63 less code 0 at n1 | at least 60 units | 62.05 units |
+| | | | bank_lsb_share, bit 0 over bit 1 | at least 48% | 48.8% (fast_cold) |
+| divider | 326 um2 | 79 fF | divider_toggle at 177 MHz | 0.99 to 1.01 | 1.000 |
+| inj_driver | 653 um2 | 150 fF | driver_rout at 24 MHz into 12 pF | at most 50 ohm | 44.4 ohm (fast_cold) |
 
-| Budget | Plan | This cut |
+![Drawn chirp core](doc/chirp_core.png)
+
+The picture is made by `make layout_png` (layout/plot_core.py) from the GDS that `make layout` writes. The ring's five stages sit in one row in the order 3, 2, 4, 1, 5, so every node runs about one stage pitch, and each node has one 8.45 um MIM plate. The bank has one array a node with a ring of dummy units, each bit a group with one merged bottom plate and its switch below it.
+
+The ring's spread over the corners is 1.89 at code 0 (ring_spread, 55.03 MHz at fast_cold over 29.13 MHz at slow_hot) and 2.08 at code 63. Each block's shortest bench was also run at the crossings of the specification's ranges (doc/crossings.md, made by `make crossings` before the last change to the bank, outside CI).
+
+Two of the project's own rows are missed and listed in signoff/pending with their attempts. chirp_step is 3.16% at slow_hot, because the ring crosses 24 MHz at code 6 there, and with the spread at code 63 the step cannot come under 3% without taking chirp_top or chirp_bottom past its limit. handover_growth is 11.38% at slow_hot, where the amplitude dips for about 0.5 us after release. A 50 ps run at typical gave 18.23% against 15.54% at CI's 100 ps, so part of the dip is the integration's own (design notes).
+
+The architecture's budgets stand as below, with figures from the same CI run unless named otherwise. The system bench's CPU minutes per corner come from `signoff sim signoff/naichirp.toml system --corner CORNER` runs of 2026-12-23, four at a time on the machine.
+
+| Budget | Plan | Now |
 |---|---|---|
-| Amplifier gm, steady / boost, typical | at least 5.5 / 11 to 13 mS | 4.56 / 9.58 mS |
-| Rn at steady bias, typical / worst | at least 600 / 480 ohm | 589 / 461 ohm |
-| Rn minus Rm at boost, worst over typical | at least 0.9 | 0.87 (fast_hot) |
-| Ring spread over the corners | at most 2.0 | 2.06 |
-| Step between codes at 24 MHz | at most 3% | 2.28% typical (measured), about 3.1 to 3.3% at the slow corners (estimated from the ratio) |
-| Crystal current at the end of the N = 4 chirp | at least 15 uA every corner | 12.2 uA at slow_hot, 14.3 uA at slow_cold |
-| Whole-circuit run | 4 CPU minutes | 23 CPU minutes at typical |
+| Crystal current at the end of the N = 4 chirp | at least 15 uA, and 0.8 of typical at the slow corners | 19.21 uA (slow_cold), 0.85 and 0.93 of typical: met |
+| Rn minus Rm at boost, worst over typical | at least 0.85 | 0.876 (slow_hot): met |
+| First-order start-up over typical (design notes) | 0.85 to 1.15 | 0.86 (fast_cold) to 1.19 (slow_hot) |
+| Step between codes at 24 MHz | at most 3% | 3.16% (slow_hot) |
+| Ring spread at code 63 | about 2.0 | 2.08 |
+| Whole-circuit run | 12 CPU minutes at typical, 18 at the slow corners | 19.8 at typical, 29.1 and 30.1 at slow_hot and slow_cold, 18.4 and 31.5 at fast_hot and fast_cold |
+| CI | about 190 CPU minutes, near 30 minutes on 8 cores | 184 CPU minutes, 31 minutes (1874 s) of wall time on 8 cores: met |
+
+The whole-circuit plot below was committed from a run of 2026-12-22 on the first cut's schematic and has not been redrawn for this circuit. `make run` redraws it from the current one.
 
 ![Whole circuit at typical](doc/system_typical.png)
-
-The plot is made by `make run` (bench/plot_system.py, from the system bench's waveform file) and was committed from a run of 2026-12-22 on the schematic, whose netlist still had the first damping switch (off for the whole run). Its crystal current at the chirp's end, 21.59 uA, agrees with the CI run. The motional current peaks near 27 uA as the chirp crosses the crystal's resonance (about 4 us), decays under the driver's load for the rest of the sweep, and grows again once done rises and the amplifier takes over. The short spikes in the code trace are carries, where the bank bits' buffers do not switch at exactly the same instant and the plot samples the code in between.
 
 ## Commands
 
@@ -66,13 +87,15 @@ The main job simulates the whole circuit on transistors at the typical corner (N
 
     make run
 
-The tests build the state machine, run the project's own tests (pytest), then the whole sign-off on every configuration in signoff/, and print signoff/pending:
+The tests build the state machine and the drawn core (build/gds), run the project's own tests (pytest), then the whole sign-off of naichirp.toml and of the four drawn cells' own configurations (ring_osc, cap_bank, divider, inj_driver: DRC, LVS, extraction and one row each), and print signoff/pending:
 
     make test
 
-Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time.
+Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1874 s (31 minutes) of wall time on 8 cores and 184 CPU minutes (user and system time of all its processes, read with /usr/bin/time). The five whole-circuit runs take about 130 of those minutes and set the wall time, and the chirp bench's mismatch samples about 40.
 
-`signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends with SIGNOFF OPEN, because the rows and parts listed in signoff/pending are not met or not built yet.
+`signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today naichirp.toml ends with SIGNOFF OPEN, because the rows and parts listed in signoff/pending are not met or not built yet, and the four drawn cells' configurations end with SIGNOFF PASS.
+
+Three more targets are run by hand. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 15 minutes on 3 cores).
 
 ## Layout of the repository
 
@@ -80,9 +103,10 @@ Both install their Python packages (requirements.txt) with pip. The machine imag
 |---|---|
 | design/ | One SPICE subcircuit a block (xo_bias, xo_amp, ring_osc, cap_bank, divider, inj_driver), the state machine's co-simulation wrapper chirp_ctrl, and the top level naichirp.spice |
 | rtl/ | chirp_fsm.sv and its Icarus testbenches |
-| bench/ | ngspice decks, the crystal model, the frequency command bench and the plot script |
-| signoff/ | naichirp.toml, the locked limits copied unchanged, and the pending list |
+| bench/ | ngspice decks, the crystal model, the frequency command bench, the crossing table's generator and the plot script |
+| layout/ | chirp_core.py, which draws ring_osc, cap_bank, divider and inj_driver with klayout.db, and plot_core.py for the picture |
+| signoff/ | naichirp.toml, the locked limits copied unchanged, the drawn cells' own configurations, crossings.toml and the pending list |
 | tests/ | pytest files, planted faults (tests/faults/) and test inputs (tests/cases/) |
-| doc/ | datasheet, design review table, design notes and plots |
+| doc/ | datasheet, design review table, design notes, the crossing table and plots |
 
-The start-up model (model/), the layout script (layout/) and the state machine's OpenROAD flow (flow/) are not built yet; signoff/pending lists them.
+The start-up model (model/) and the state machine's OpenROAD flow (flow/) are not built yet, and signoff/pending lists them.
