@@ -5,7 +5,7 @@ BUILD := build
 FSM_VVP := $(BUILD)/rtl/chirp_fsm.vvp
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: all deps rtl layout layout_png crossings run test clean
+.PHONY: all deps rtl layout merged layout_png crossings run test clean
 
 all: rtl
 
@@ -19,6 +19,15 @@ layout:
 	mkdir -p $(BUILD)/gds
 	$(PYTHON_EXE) layout/chirp_core.py
 
+# extracted netlists of the drawn core with parallel fingers merged, build/merged/CELL.spice
+DRAWN := ring_osc cap_bank divider inj_driver
+merged: layout
+	mkdir -p $(BUILD)/merged
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell --out $(BUILD)/extract/$$cell --to $(BUILD)/extracted && \
+	  $(PYTHON) layout/merge_fingers.py $(BUILD)/extracted/$$cell.spice $(BUILD)/merged/$$cell.spice || exit 1; \
+	done
+
 # picture of the drawn core for the documents
 layout_png: layout
 	$(PYTHON_EXE) layout/plot_core.py
@@ -28,7 +37,7 @@ layout_png: layout
 # then fails.
 CROSSING_BENCHES := chirp step amp_rn bias_start bias_loop leakage driver_rout divider_toggle
 CROSSING_CORNERS := typical,slow_cold,fast_hot_low_vdd,slow_cold_low_rc,slow_hot_low_rc,fast_cold_high_rc,fast_hot_high_rc
-crossings: layout
+crossings: merged
 	status=0; signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings || status=$$?; \
 	$(PYTHON) bench/crossings.py $(BUILD)/crossings doc/crossings.md; exit $$status
@@ -38,14 +47,14 @@ $(FSM_VVP): rtl/chirp_fsm.sv
 	iverilog -g2012 -s chirp_fsm -o $@ $<
 
 # whole circuit on transistors at the typical corner, with its waveform plot
-run: deps rtl layout
+run: deps rtl merged
 	signoff sim signoff/naichirp.toml system --corner typical --samples 0 -j 1 --out $(BUILD)/run
 	$(PYTHON) bench/plot_system.py $(BUILD)/run/spec/system/typical/system_waves.txt $(BUILD)/run/system_typical.png
 
 # own tests, then the whole sign-off of every configuration; the pending list is printed either way
 CONFIGS := naichirp ring_osc cap_bank divider inj_driver
 
-test: deps rtl layout
+test: deps rtl merged
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do \
 	  signoff run signoff/$$config.toml -j $(JOBS) || status=1; \

@@ -37,7 +37,7 @@ cdone done 0 20f
 save v(done) v(xin) v(xout) l.xq.lm#branch vsc#branch
 + v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.drive_en) v(xdut.ring_en)
 * ngspice forces trtol to 1 once XSPICE devices are present, which sets the time points.
-set xtrtol=7
+set xtrtol=3
 * The run stops 5.2 us after done, whatever the corner's chirp length.
 stop when v(done) > 0.9
 tran 1n 40u 0 100p
@@ -53,15 +53,19 @@ meas tran done_at when v(done)=0.9 rise=1
 let chirp_us = (drive_off - drive_on) * 1e6
 echo "chirp_us = $&chirp_us"
 
-* motional current amplitude, three crystal cycles before each point
-let window_end = drive_off
-let window_start = drive_off - 125n
+* Motional current amplitude over three crystal cycles, taken just after drive_en falls.
+* Under drive the arm also carries the forced current at the last code's frequency and its
+* third harmonic (about 0.7 uA at slow_hot), which a window before the release would count.
+* Once the driver releases only the crystal's own oscillation is left, which is the current
+* that the chirp has injected. The second window is the same 5 us later.
+let window_start = drive_off
+let window_end = drive_off + 125n
 meas tran end_max max l.xq.lm#branch from=$&window_start to=$&window_end
 meas tran end_min min l.xq.lm#branch from=$&window_start to=$&window_end
 let crystal_ua = (end_max - end_min) / 2 * 1e6
 echo "crystal_ua = $&crystal_ua"
-let window_end = drive_off + 5u
-let window_start = window_end - 125n
+let window_start = drive_off + 5u
+let window_end = window_start + 125n
 meas tran late_max max l.xq.lm#branch from=$&window_start to=$&window_end
 meas tran late_min min l.xq.lm#branch from=$&window_start to=$&window_end
 let crystal_5us_ua = (late_max - late_min) / 2 * 1e6

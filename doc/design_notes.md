@@ -151,7 +151,36 @@ ngspice forces trtol to 1 in a deck with XSPICE devices, and `set xtrtol` overri
 
 The two xtrtol = 7 runs at 200 and 100 ps ran before bank bits 0 and 1 got their larger units, and the others after. The CI run of the final circuit at 100 ps gives 22.66 uA and 15.54%, against 22.91 uA and 18.23% at 50 ps.
 
-The crystal current depends on where the codes fall against the crystal's resonance, so a ring period off by a few tenths of a percent moves it by several percent. At xtrtol = 7 the 200 ps run is 12.6% above the 100 ps run, so 200 ps fails the half-step test. At 100 ps the crystal current is within 1.1% of the 50 ps run, but growth_5us_pct is 15.54 against 18.23, 14.8% lower, so 100 ps passes the half-step test for the crystal current and fails it for the growth. No step that fits the CPU budget passes it for the growth, and the 50 ps run is too long for CI (47.5 CPU minutes at typical, over the bench's 40-minute limit at the time). The whole-circuit run therefore stays at xtrtol = 7 and 100 ps, at 19.8 CPU minutes at typical, 29.1 and 30.1 at slow_hot and slow_cold, and 18.4 and 31.5 at fast_hot and fast_cold, against the 12 and 18 minutes of the budget.
+The crystal current depends on where the codes fall against the crystal's resonance, so a ring period off by a few tenths of a percent moves it by several percent. At xtrtol = 7 the 200 ps run is 12.6% above the 100 ps run, so 200 ps fails the half-step test. The growth figures of this table were read before release and are not comparable with the later ones (see the crystal current read while the driver still ran).
+
+Once the run used one thread and the merged core (next note), the step was chosen again. Each run below is `signoff sim signoff/naichirp.toml system --corner typical` with the present windows, on the same circuit, up to four at a time on the machine (2026-12-23), with its user CPU time.
+
+| xtrtol | Maximum step | crystal_ua | growth_5us_pct | CPU minutes |
+|---|---|---|---|---|
+| 7 | 100 ps | 22.01 | 19.23 | 7.4 |
+| 7 | 50 ps | 22.78 | 19.42 | 15.1 |
+| 7 | 70 ps | 22.74 | 19.43 | 10.4 |
+| 7 | 35 ps | 22.81 | 19.42 | 18.6 |
+| 3 | 100 ps | 22.53 | 19.26 | 8.3 |
+| 3 | 50 ps | 22.62 | 19.42 | 13.6 |
+
+At xtrtol = 7 the 100 ps run is 3.4% under the 50 ps run in crystal current, just outside the half-step test. At xtrtol = 3 and 100 ps the crystal current is within 0.4% of the 50 ps run and growth_5us_pct within 0.8%, at 8.3 CPU minutes. The system bench runs there.
+
+## A spinning second thread and finger-level netlists
+
+Two causes kept the whole-circuit run at 20 to 32 CPU minutes. The system deck, like every deck of naichirp.toml except the drawn cells' own, never set num_threads, so ngspice ran two OpenMP threads, and the second spun between device loads whether it had work or not. The typical run took 1516 s of CPU for 816 s of wall time. The extracted netlists also carried every finger as its own device, 458 transistors in the core where 129 different ones exist. Below are the same run folder of CI's typical run (commit b42e457, old windows) run with plain ngspice, one at a time, with its user CPU and wall time.
+
+| Threads | Core netlist | CPU (s) | Wall (s) |
+|---|---|---|---|
+| 2 | Magic's | 1516 | 816 |
+| 2, KLU | Magic's | 1341 | 730 |
+| 1 | Magic's | 812 | 821 |
+| 2 | fingers merged | 619 | 314 |
+| 1 | fingers merged | 332 | 339 |
+
+naichirp.toml now sets `num_threads=1` for every simulation through its [spice] init, and `make merged` runs Magic's extraction of each drawn cell (`signoff extract`) and then layout/merge_fingers.py, which turns the fingers that share drain, gate, source, bulk, model and size into one instance with m and mult equal to their count. mult keeps the kit's mismatch scaling, so a merged group draws the mismatch of its whole area, as the amplifier's arrays do. naichirp.toml names the merged netlists in each drawn cell's extracted key, and signoff checks them against the schematic. The drawn cells' own configurations keep Magic's netlists. The ring alone at code 0 gives 97.64 MHz merged against 97.73 MHz unmerged, and the chirp bench at typical gives the same 40.50 and 13.60 MHz in 14 s instead of 48 s.
+
+The planted driver fault used to patch the layout alone, which LVS now refuses before the merged netlist is written. It now makes the same device choice in the schematic and the layout, as a designer picking the wrong flavour would, and powerdown_leakage still catches it (18.9 uA at fast_hot).
 
 ## First-order start-up per corner
 
@@ -167,6 +196,8 @@ The estimate is T = t_chirp + 2 Lm/(Rn - Rm) ln(1.17 mA / I_inj), with Lm = 11 m
 
 The injected current now meets its budget at every corner (at least 15 uA, and 0.85 and 0.93 of typical at slow_cold and slow_hot, against 0.8), up from 14.3 and 12.2 uA in the first cut. The slow corners still come out at 1.17 and 1.19 of typical against the 1.15 target, and most of it is the growth term, 127 us at slow_hot against 109 us at typical, because Rn at boost is 756 ohm there against 855 ohm (R14). The chirp's length adds the rest (18.1 against 12.6 us).
 
-## Dip in the motional current at hand-over
+## Crystal current read while the driver still ran
 
-In every whole-circuit run the amplitude first falls for about 0.5 us after the driver releases and then grows at the rate that Rn at boost gives (3.1%/us at slow_hot). At slow_hot the dip is 3% (20.96 uA before the release, 20.33 uA 0.5 us after), and growth_5us_pct comes out at 11.38% against the row's 12%. With the first ring, which ended its sweep at 8.1 MHz, slow_hot gave 15.1% with the same amplifier and no dip. We think the dip is XOUT's step from the driver's last rail to the pair's operating point at release, which moves the motional current by about 0.5 uA (0.9 V times the square root of Cm/Lm) with a sign set by the crystal's phase, but no run has confirmed it yet. Part of the dip belongs to the integration: at typical the 50 ps run gives 18.23% against 15.54% at 100 ps (see the maximum step above), so slow_hot's 11.38% is likely low. handover_growth stays listed in signoff/pending until a run at a finer step, or a hand-over without the dip, shows it met.
+handover_growth came out at 11.38% at slow_hot, and at typical growth_5us_pct was 15.54% at a 100 ps maximum step against 18.23% at 50 ps, while the crystal current agreed within 1.1%. The amplitude seemed to dip for about 0.5 us after release. The cause was the bench, not the hand-over. crystal_ua was read over the last three crystal cycles before drive_en fell, and there the arm also carries the current that the driver forces at the last code's frequency (9.4 MHz at slow_hot) and at its third harmonic (28.2 MHz), about 0.9 uA at slow_hot. Half the peak-to-peak of the sum depends on the phases at that moment, so the reading moved with the step and sat above the crystal's own amplitude by up to 4%. We read the waveforms that CI saved for commit b42e457 (system_waves.txt, every corner) cycle by cycle. Once the driver releases, the amplitude grows from the first cycle at the rate that Rn at boost gives, with no dip, and a fit at the crystal's frequency over the 12 cycles before and after the release differs by 0.5 to 1.8%, in both directions.
+
+Both windows now start at the fall of drive_en (three crystal cycles from there, and the same three cycles 5 us later), where only the crystal's own oscillation is left. The same waveforms then give growth_5us_pct of 19.2% at typical, 17.7% at slow_cold, 16.7% at slow_hot, 19.8% at fast_cold and 13.7% at fast_hot, and crystal_ua between 4.1% lower (slow_hot) and 0.4% higher (fast_hot) than before. At typical the 100 and 50 ps runs of the step table below, which gave 15.72% and 18.23% the old way, give 19.40% and 19.42%.
