@@ -44,7 +44,7 @@ def plot(waves, out):
     done.set_xlabel("time (us)")
     for axis in (current, code, done):
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("naichirp whole circuit, typical corner, N = 4 (schematic)")
+    figure.suptitle("naichirp whole circuit, typical corner, N = 4 (extracted core)")
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 

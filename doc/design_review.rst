@@ -86,17 +86,17 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - After the driver released, the motional current grew 1.2% in 5 us at slow_hot and 11.5% at typical, against 17% and 20% from Rn at boost. XIN kept an unsettled level through the chirp because the feedback resistor opened before XIN reached the pair's trip point.
      - serious
      - A full-size replica of the pair (input tied to output, on only while hold is high) holds XIN at the trip point through a transmission gate and a res_high_po_0p35 of l = 25 (22 to 30 kohm over the corners).
-     - The system bench prints growth_5us_pct and the project's row handover_growth holds it at 12% or more at every corner. The replica bench and the row handover_gm hold the pair's gm at hand-over at 90% of its own or more over 12 samples at slow_hot and fast_cold (lowest 97.1%).
+     - The system bench prints growth_5us_pct, read from the fall of drive_en, and the project's row handover_growth holds it at 12% or more at every corner (lowest 14.2% at fast_hot, CI run of commit 811851c). The replica bench and the row handover_gm hold the pair's gm at hand-over at 90% of its own or more over 12 samples at slow_hot and fast_cold (lowest 97.1%).
    * - F2
      - First-order start-up from the first cut: slow_hot at 1.31 of typical (12.2 against 21.6 uA injected, a 19.1 against 13.1 us chirp).
      - serious
      - Hand-over repaired (F1), the pair cut off from the driver (R20), the ring retuned so that the slow corners end their sweep sooner (ratio 3.1 and last code 9.4 MHz at slow_hot), and every term printed per corner.
-     - The first-order table per corner in the design notes, from the system runs named there. The crystal current at the chirp's end is 19.2 to 34.5 uA over the corners, 0.85 and 0.93 of typical at slow_cold and slow_hot (CI run of commit b42e457). The estimate gives 1.17 and 1.19 of typical there, above the 1.15 target, and signoff/pending lists it. The goals startup_spread_high and startup_spread_low wait for the model.
+     - The first-order table per corner in the design notes, from the system runs named there. The crystal current at the chirp's end is 18.6 to 34.2 uA over the corners, 0.83 and 0.87 of typical at slow_cold and slow_hot (CI run of commit 811851c). The estimate gives 1.18 and 1.21 of typical there, above the 1.15 target, and signoff/pending lists it. The goals startup_spread_high and startup_spread_low wait for the model.
    * - F3
      - The whole-circuit run took 23 CPU minutes at typical, its time points set by ngspice forcing trtol to 1 for XSPICE decks.
      - serious
-     - `set xtrtol=7` with a 100 ps maximum step, checked against a run at half the step.
-     - The design notes record the runs at 200, 100 and 50 ps and at other xtrtol values. At 100 ps the run takes 19.8 CPU minutes at typical and 18 to 32 at the other corners, above the budget's 12 and 18, and signoff/pending lists it. The README gives CI's wall and CPU time.
+     - `set xtrtol=3` with a 100 ps maximum step, checked against a run at half the step. One ngspice thread for every simulation, and the drawn cells' parallel fingers merged into one instance each.
+     - The design notes record the step runs. At xtrtol = 3 and 100 ps the crystal current is within 0.4% and growth_5us_pct within 0.8% of the 50 ps run, and the run takes 8.3 CPU minutes at typical and 9.3 and 9.6 at slow_hot and slow_cold, against 12 and 18. The README gives CI's wall and CPU time.
    * - R13
      - A replica tied to XIN at low impedance adds about 200 ohm in series with the crystal's arm while the driver holds XOUT.
      - serious

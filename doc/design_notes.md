@@ -149,7 +149,7 @@ ngspice forces trtol to 1 in a deck with XSPICE devices, and `set xtrtol` overri
 | 3 | 100 ps | 23.07 | 16.18 | 26.9 |
 | forced to 1 | 200 ps | 22.72 | 15.45 | 27.8 |
 
-The two xtrtol = 7 runs at 200 and 100 ps ran before bank bits 0 and 1 got their larger units, and the others after. The CI run of the final circuit at 100 ps gives 22.66 uA and 15.54%, against 22.91 uA and 18.23% at 50 ps.
+The two xtrtol = 7 runs at 200 and 100 ps ran before bank bits 0 and 1 got their larger units, and the others after. The CI run of commit b42e457 at 100 ps gave 22.66 uA and 15.54%, against 22.91 uA and 18.23% at 50 ps.
 
 The crystal current depends on where the codes fall against the crystal's resonance, so a ring period off by a few tenths of a percent moves it by several percent. At xtrtol = 7 the 200 ps run is 12.6% above the 100 ps run, so 200 ps fails the half-step test. The growth figures of this table were read before release and are not comparable with the later ones (see the crystal current read while the driver still ran).
 
@@ -168,7 +168,7 @@ At xtrtol = 7 the 100 ps run is 3.4% under the 50 ps run in crystal current, jus
 
 ## A spinning second thread and finger-level netlists
 
-Two causes kept the whole-circuit run at 20 to 32 CPU minutes. The system deck, like every deck of naichirp.toml except the drawn cells' own, never set num_threads, so ngspice ran two OpenMP threads, and the second spun between device loads whether it had work or not. The typical run took 1516 s of CPU for 816 s of wall time. The extracted netlists also carried every finger as its own device, 458 transistors in the core where 129 different ones exist. Below are the same run folder of CI's typical run (commit b42e457, old windows) run with plain ngspice, one at a time, with its user CPU and wall time.
+Two causes kept the whole-circuit run at 20 to 32 CPU minutes. The system deck, like every deck that naichirp.toml runs (only the drawn cells' own decks set it), never set num_threads, so ngspice ran two OpenMP threads, and the second spun between device loads whether it had work or not. The typical run took 1516 s of CPU for 816 s of wall time. The extracted netlists also carried every finger as its own device, 458 transistors in the core where 129 different ones exist. Below are the same run folder of CI's typical run (commit b42e457, old windows) run with plain ngspice, one at a time, with its user CPU and wall time.
 
 | Threads | Core netlist | CPU (s) | Wall (s) |
 |---|---|---|---|
@@ -184,17 +184,17 @@ The planted driver fault used to patch the layout alone, which LVS now refuses b
 
 ## First-order start-up per corner
 
-The estimate is T = t_chirp + 2 Lm/(Rn - Rm) ln(1.17 mA / I_inj), with Lm = 11 mH and Rm = 60 ohm. t_chirp, I_inj (crystal_ua) and growth_5us_pct come from the system bench and Rn at boost from the amp_rn bench, all in the CI run of commit b42e457 (`.ci/run` on a clean clone, 2026-12-23). It leaves out the hand-over dip and the boost release, and it gives way to the start-up model once that exists.
+The estimate is T = t_chirp + 2 Lm/(Rn - Rm) ln(1.17 mA / I_inj), with Lm = 11 mH and Rm = 60 ohm. t_chirp, I_inj (crystal_ua) and growth_5us_pct come from the system bench and Rn at boost from the amp_rn bench, all in the CI run of commit 811851c (`.ci/run` on a clean clone, 2026-12-23). It leaves out the boost release, and it gives way to the start-up model once that exists.
 
 | Corner | Chirp (us) | Crystal current at the chirp's end (uA) | growth_5us_pct | Rn at boost (ohm) | T (us) | Over typical |
 |---|---|---|---|---|---|---|
-| typical | 12.64 | 22.66 | 15.5 | 855 | 121.8 | 1.00 |
-| slow_cold | 17.60 | 19.21 | 12.6 | 781 | 143.0 | 1.17 |
-| slow_hot | 18.13 | 20.96 | 11.4 | 756 | 145.3 | 1.19 |
-| fast_cold | 8.94 | 34.51 | 18.6 | 869 | 104.8 | 0.86 |
-| fast_hot | 9.78 | 29.22 | 13.6 | 761 | 125.5 | 1.03 |
+| typical | 12.64 | 22.53 | 19.3 | 855 | 122.0 | 1.00 |
+| slow_cold | 17.60 | 18.59 | 17.7 | 781 | 144.0 | 1.18 |
+| slow_hot | 18.12 | 19.60 | 16.4 | 756 | 147.4 | 1.21 |
+| fast_cold | 8.94 | 34.17 | 19.8 | 869 | 105.1 | 0.86 |
+| fast_hot | 9.79 | 31.13 | 14.2 | 761 | 123.5 | 1.01 |
 
-The injected current now meets its budget at every corner (at least 15 uA, and 0.85 and 0.93 of typical at slow_cold and slow_hot, against 0.8), up from 14.3 and 12.2 uA in the first cut. The slow corners still come out at 1.17 and 1.19 of typical against the 1.15 target, and most of it is the growth term, 127 us at slow_hot against 109 us at typical, because Rn at boost is 756 ohm there against 855 ohm (R14). The chirp's length adds the rest (18.1 against 12.6 us).
+The injected current meets its budget at every corner (at least 15 uA, and 0.83 and 0.87 of typical at slow_cold and slow_hot, against 0.8), up from 14.3 and 12.2 uA in the first cut. The slow corners still come out at 1.18 and 1.21 of typical against the 1.15 target, and most of it is the growth term, 129 us at slow_hot against 109 us at typical, because Rn at boost is 756 ohm there against 855 ohm (R14). The chirp's length adds the rest (18.1 against 12.6 us). With the boost current 20% higher, amp_rn's rn_boost_hi_ohm (800 ohm at slow_hot, 825 at slow_cold, 875 at typical) would give about 1.16 and 1.14, and the fast corners would pass their Rn peak (855 against 869 ohm at fast_cold), which the boost's placement rules out. The estimate stays listed in signoff/pending until the model's start-up rows replace it.
 
 ## Crystal current read while the driver still ran
 
