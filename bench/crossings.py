@@ -129,10 +129,12 @@ def main():
 
     # drawn cells, from the netlists that the runs included
     extracted = set()
+    merged = False
     for cells in (out / "spec").glob("*/*/cells.spice"):
         for line in cells.read_text().splitlines():
             if line.startswith("* ") and line.endswith((", extracted by Magic", ", extracted by the project")):
                 extracted.add(line[2:].split(",")[0])
+                merged |= line.endswith("the project")
 
     # figure table
     names = [c["name"] for c in corners]
@@ -180,8 +182,9 @@ def main():
         "with signoff/crossings.toml and no mismatch samples. The typical corner is run alongside "
         "for reference, and slow_cold is the sign-off corner of the same name.",
         "",
-        f"Benches: {benches}. The drawn cells ({drawn}) ran as extracted netlists (Magic's, with "
-        "parallel fingers merged by layout/merge_fingers.py), and the other blocks as schematics.",
+        f"Benches: {benches}. The drawn cells ({drawn}) ran as extracted netlists"
+        + (" (Magic's, with parallel fingers merged by layout/merge_fingers.py)" if merged else "")
+        + ", and the other blocks as schematics.",
         "",
         "## Corners",
         "",

@@ -55,7 +55,7 @@ echo "chirp_us = $&chirp_us"
 
 * Motional current amplitude over three crystal cycles, taken just after drive_en falls.
 * Under drive the arm also carries the forced current at the last code's frequency and its
-* third harmonic (about 0.7 uA at slow_hot), which a window before the release would count.
+* third harmonic (about 0.9 uA at slow_hot), which a window before the release would count.
 * Once the driver releases only the crystal's own oscillation is left, which is the current
 * that the chirp has injected. The second window is the same 5 us later.
 let window_start = drive_off

@@ -11,6 +11,7 @@ import argparse
 import sys
 
 AREAS = {"ad": "d", "pd": "d", "as": "s", "ps": "s"}
+OTHER_END = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 class NetlistError(Exception):
@@ -75,7 +76,7 @@ def merged_line(devices):
         total = 0.0
         for device in devices:
             # A finger drawn the other way round has its drain on our source node.
-            own = key if device[side] == node else key.replace(side, "s" if side == "d" else "d", 1)
+            own = key if device[side] == node else OTHER_END[key]
             total += float(device["params"][own])
         params[key] = f"{total / count:.6g}"
     params["m"] = str(count)
