@@ -4,8 +4,9 @@ JOBS ?= $(shell nproc)
 BUILD := build
 FSM_VVP := $(BUILD)/rtl/chirp_fsm.vvp
 PYTHON_EXE ?= /opt/eda/bin/python3
+comma := ,
 
-.PHONY: all deps rtl layout merged layout_png crossings run test clean
+.PHONY: all deps rtl layout merged layout_png crossings run test model_runs cycles restart model_plots transistor_startup clean
 
 all: rtl
 
@@ -50,6 +51,32 @@ $(FSM_VVP): rtl/chirp_fsm.sv
 run: deps rtl merged
 	signoff sim signoff/naichirp.toml system --corner typical --samples 0 -j 1 --out $(BUILD)/run
 	$(PYTHON) bench/plot_system.py $(BUILD)/run/spec/system/typical/system_waves.txt $(BUILD)/run/system_typical.png
+
+# start-up model at the five corners, its block runs kept for the sweeps and plots below
+MODEL_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+MODEL_BLOCKS := $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/spec/model/$(corner)/blocks/blocks.json)
+model_runs: deps rtl merged
+	signoff sim signoff/naichirp.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 \
+	  -j $(JOBS) --out $(BUILD)/model
+
+# every cycles setting at typical, written to doc/cycles.md
+cycles: model_runs
+	{ echo "# Start-up against the cycles setting"; echo; \
+	  echo "Written by make cycles (bench/model.py --cycles) from the model bench's block runs at typical."; echo; \
+	  $(PYTHON) bench/model.py --cycles $(BUILD)/model/spec/model/typical/blocks/blocks.json; } > doc/cycles.md
+
+# restart from a crystal still ringing at 2 uA, every phase, five corners
+restart: model_runs
+	$(PYTHON) bench/model.py --restart $(MODEL_BLOCKS)
+
+# the datasheet's model plots
+model_plots: model_runs
+	$(PYTHON) bench/plot_model.py --out doc $(MODEL_BLOCKS)
+
+# whole start-up on transistors at typical against the model's curve (about an hour of CPU)
+transistor_startup: deps rtl merged
+	signoff sim signoff/transistor_startup.toml startup --corner typical --samples 0 -j 1 --out $(BUILD)/startup
+	$(PYTHON) bench/plot_startup.py $(BUILD)/startup/spec/startup/typical doc/startup_transistors.png
 
 # own tests, then the whole sign-off of every configuration; the pending list is printed either way
 CONFIGS := naichirp ring_osc cap_bank divider inj_driver

@@ -3,12 +3,16 @@
 
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+# signoff runs this file from the project root, where the model package lives
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model.spice import (BenchError, arm_impedance, crossings, crystal_values, deck_head, ngspice,
+                         node_conditions, read_raw_ascii, read_wrdata)
 
 SUPPLIES = (1.62, 1.98)
 TEMPERATURES = (-40.0, 125.0)
@@ -31,50 +35,8 @@ RN_SAMPLES_PER_CYCLE = 32
 RN_TOLERANCE = 0.5
 RN_TRIES = 4
 
-CRYSTAL = Path(__file__).resolve().parent / "crystal.spice"
-
-
-class BenchError(Exception):
-    pass
-
 
 # measurement
-
-def record(time, value, caller):
-    """time and value as float arrays, checked to be one finite waveform on an increasing time axis."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
-        raise BenchError(f"{caller}: time and value must be equal 1-D arrays")
-    if not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
-        raise BenchError(f"{caller}: samples are not finite or time does not increase")
-    return time, value
-
-
-def fundamental(time, value, freq, cycles):
-    """Complex amplitude of value at freq over the last whole cycles, x(t) = Re(X exp(j w t))."""
-    time, value = record(time, value, "fundamental")
-    start = time[-1] - cycles / freq
-    if start < time[0] - 1e-3 / freq:
-        raise BenchError(f"fundamental: the record is shorter than {cycles} cycles")
-    inside = time > start
-    window = np.concatenate(([start], time[inside])) if start > time[0] else time[inside]
-    samples = np.concatenate(([np.interp(start, time, value)], value[inside])) if start > time[0] else value[inside]
-    product = samples * np.exp(-2j * math.pi * freq * window)
-    # trapezoid rule on the simulator's own points, exact for uniform points over whole cycles
-    integral = np.sum((product[1:] + product[:-1]) * np.diff(window)) / 2
-    return 2 * integral / (window[-1] - window[0])
-
-
-def arm_impedance(time, voltage, current, freq, cycles):
-    """Impedance seen by the motional arm: voltage xin-xout over arm current (xin to xout).
-
-    Its real part is the amplifier's negative resistance Rn, positive when it gives energy."""
-    current_phasor = fundamental(time, current, freq, cycles)
-    if abs(current_phasor) == 0:
-        raise BenchError("arm_impedance: no drive current")
-    return fundamental(time, voltage, freq, cycles) / current_phasor
-
 
 def bracket(amplitudes, rn, rm):
     """The two neighbouring (amplitude, Rn) grid points on either side of rm."""
@@ -115,11 +77,8 @@ def secant(first, second, target):
 
 def rising_crossings(time, value):
     """Times where value rises through its mean, linearly interpolated."""
-    time, value = record(time, value, "rising_crossings")
-    centred = value - value.mean()
-    index = np.nonzero((centred[:-1] < 0) & (centred[1:] >= 0))[0]
-    share = -centred[index] / (centred[index + 1] - centred[index])
-    return time[index] + share * (time[index + 1] - time[index])
+    value = np.asarray(value, dtype=float)
+    return crossings(time, value, value.mean() if value.size else 0.0)
 
 
 def frequency(time, value, min_cycles=MIN_CYCLES):
@@ -142,74 +101,7 @@ def span_ppm(frequencies):
     return float((values.max() - values.min()) / values.mean() * 1e6)
 
 
-# ngspice files
-
-def read_raw_ascii(text):
-    """Vectors of an ngspice ASCII raw file as {name: array}; complex data is refused."""
-    lines = text.splitlines()
-    try:
-        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
-        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
-        flags = next(line for line in lines if line.startswith("Flags:")).split(":")[1]
-        start = lines.index("Variables:") + 1
-        values_at = lines.index("Values:") + 1
-    except (StopIteration, ValueError, IndexError) as error:
-        raise BenchError(f"raw file: header is incomplete ({error})") from None
-    if "complex" in flags:
-        raise BenchError("raw file: complex data")
-    names = [line.split()[1] for line in lines[start:start + count]]
-    numbers = " ".join(lines[values_at:]).split()
-    if len(numbers) != points * (count + 1) or points == 0:
-        raise BenchError(f"raw file: {len(numbers)} numbers for {points} points of {count} vectors")
-    try:
-        table = np.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
-    except ValueError:
-        raise BenchError("raw file: a value is not a number") from None
-    return {name: table[:, column] for column, name in enumerate(names)}
-
-
-def read_wrdata(path, columns):
-    """Columns of an ngspice wrdata file, each vector written with its own time column."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if data.shape[1] != 2 * columns or data.shape[0] < 3:
-        raise BenchError(f"{path}: expected {2 * columns} columns, found {data.shape[1]}")
-    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]
-
-
-def crystal_values(path=CRYSTAL):
-    """Lm, Cm and Rm of the bench crystal."""
-    text = Path(path).read_text()
-    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "": 1.0}
-    found = {}
-    for name in ("lm", "cm", "rm"):
-        match = re.search(rf"(?im)^{name}\s+\S+\s+\S+\s+([\d.]+)(f|p|n|u|m|k)?\b", text)
-        if not match:
-            raise BenchError(f"{path}: no {name}")
-        found[name] = float(match[1]) * units[(match[2] or "").lower()]
-    return found["lm"], found["cm"], found["rm"]
-
-
 # decks
-
-def deck_head(title, vdd, temp):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    return "\n".join([
-        f"* {title}",
-        f'.include "{header}"',
-        f".param vdd={vdd}",
-        f".temp {temp}",
-        f".option temp={temp}",
-        # the default trtol lets the junction clamp at xin's negative peaks move the mean of xin
-        ".option klu trtol=1 reltol=1e-4",
-        f'.include "{netlist}"',
-        f'.include "{CRYSTAL}"',
-        "",
-    ])
-
 
 def amplifier(suffix):
     """One steady-bias amplifier with its reference, control pins through 1 kohm."""
@@ -279,19 +171,6 @@ write {folder}/state.raw
 """])
 
 
-def node_conditions(state):
-    """.ic lines for every circuit node at the last point of a state run."""
-    lines = []
-    for name, values in state.items():
-        node = name[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name
-        if "#" in node or "(" in node or "," in node or node.lower() in ("time", "0"):
-            continue
-        lines.append(f".ic v({node})={values[-1]:.12g}")
-    if not lines:
-        raise BenchError("state run: no node voltages")
-    return "\n".join(lines)
-
-
 def crystal_start(state, amplitude, offset):
     """Nodes and crystal at a peak of the arm current, for a start from the operating point.
 
@@ -326,29 +205,6 @@ wrdata {folder}/motional.data v(xxtal.m1,xxtal.m2)
 
 
 # running
-
-ERROR = re.compile(r"^\s*((error|fatal)\b|error:)|timestep too small|simulation\(s\) aborted|undefined parameter|"
-                   r"unable to open|no such (vector|command)|cannot compute", re.I | re.M)
-
-
-def ngspice(deck_text, name, folder, temp):
-    deck = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
-    deck.write_text(deck_text + "\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    text = done.stdout + done.stderr
-    log.write_text(text)
-    if done.returncode != 0 or ERROR.search(text):
-        found = ERROR.search(text)
-        raise BenchError(f"ngspice failed on {deck.name} (exit {done.returncode}"
-                         f"{', ' + found.group(0).strip() if found else ''}); see {log}")
-    used = {float(value) for value in re.findall(r"Doing analysis at TEMP = ([-\d.e+]+)", text)}
-    if not used or any(abs(value - temp) > 0.01 for value in used):
-        raise BenchError(f"{deck.name} ran at {sorted(used)} C, not {temp} C")
-    if "Transient op finished" in text:
-        raise BenchError(f"{deck.name}: the operating point converged only by the transient fallback")
-    return text
-
 
 def point(vdd, temp, folder, rm):
     tag = f"{vdd:.2f}V_{temp:+.0f}C".replace(".", "p")
