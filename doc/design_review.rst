@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - Start-up spread fails by construction. With the resistor and MIM high at the slow corners, Rn at a moderate gm falls to about 0.8 of typical, the growth time rises by a quarter, and slow over typical comes out near 1.35 against 1.25.
      - serious
      - The amplifier runs at a boosted bias during start-up (boost pin, 11 to 13 mS), near the Rn ceiling where Rn moves 5 to 7% between corners. The steady bias serves power and the 400 ohm row. The ring delay is set by a poly resistor.
-     - Boost fingers built in xo_bias. amp_rn prints Rn at both bias levels (rn_ohm, rn_boost_ohm) at every corner. The spread goals need the start-up model, which is not built yet (pending).
+     - Boost fingers built in xo_bias. amp_rn prints Rn at both bias levels (rn_ohm, rn_boost_ohm) at every corner. The goals startup_spread_high and startup_spread_low over the model bench's five corners, which prints the chirp length, injected current, growth and compression at each. The low goal is met (0.96 at slow_cold). The high one is missed at fast_hot (1.28), where the compression near the amplifier's swing limit, not Rn at boost, sets the start-up (design notes, Start-up spread at the fast corners), and signoff/pending lists it.
    * - R2
      - An inverter ring spreads 2.28 between slow_cold and fast_cold, so with a 3.3 bank the slow_cold top code lands near 24 MHz and chirp_top misses.
      - serious
@@ -46,12 +46,12 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - The injection formula overstated the drive (XIN floats, V1 falls with vddc, the driver's resistance adds to Rm).
      - moderate
      - Factor 0.85, V1 in proportion to vddc and the driver's loss in the model. Step at 24 MHz at most 3%, driver at most 50 ohm.
-     - function_typical and function on transistors. model_agreement needs the model, which is not built yet.
+     - function_typical and function on transistors. The model takes k, V1 and the driver's loss from a block run of the driver into its real load at each corner (k 0.78 to 0.86, Rd 20 to 27 ohm), and model_agreement compares its crystal current at the end of the N = 4 chirp with the whole circuit's at every corner.
    * - R8
      - Settings above N = 32 leave the resonance between codes.
      - moderate
      - cycles maps to N = 2 (cycles + 1), 2 to 16.
-     - chirp_fsm and tb_chirp_fsm (every setting). The model's sweep of every setting is not built yet.
+     - chirp_fsm and tb_chirp_fsm (every setting). make cycles sweeps every setting through the model at typical (doc/cycles.md): the shortest start-up is at N = 4, and above N = 8 the chirp lengthens faster than the injected current grows.
    * - R9
      - The 16 MHz option cannot reach 13 MHz with a fixed range capacitor.
      - moderate
@@ -76,7 +76,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - Start-up depends on when boost falls. A host that drops boost at the typical start-up time leaves the slow corner near 80% of its amplitude, and the rest of the growth at steady bias takes far longer than the start-up rows allow.
      - serious
      - One boost time: the slowest corner's time to 90% plus the host timer's tolerance. The model drops boost at that time at every corner and requires the amplitude to stay above 90%.
-     - Not covered yet. The model is not built. The rule is in its pending row.
+     - The model bench releases boost at 335 us at every corner (BOOST_TIME, the slowest corner's time to 90% with boost held plus 10%) and takes the start-up as the time after which the amplitude stays above 90% (design notes, Boost time, restart and cycles setting). The ring resistor fault shows the rule at work: with the chirp above the crystal, fast_hot's boost-held time is 396 us, and the start-up becomes 479 us.
    * - C2
      - A wake about 1.3 ms after the last one finds about 37 uA still in the crystal, and the chirp can add its current in antiphase.
      - moderate
@@ -91,7 +91,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - First-order start-up from the first cut: slow_hot at 1.31 of typical (12.2 against 21.6 uA injected, a 19.1 against 13.1 us chirp).
      - serious
      - Hand-over repaired (F1), the pair cut off from the driver (R20), the ring retuned so that the slow corners end their sweep sooner (ratio 3.1 and last code 9.4 MHz at slow_hot), and every term printed per corner.
-     - The first-order table per corner in the design notes, from the system runs named there. The crystal current at the chirp's end is 18.6 to 34.2 uA over the corners, 0.83 and 0.87 of typical at slow_cold and slow_hot (CI run of commit 811851c). The estimate gives 1.18 and 1.21 of typical there, above the 1.15 target, and signoff/pending lists it. The goals startup_spread_high and startup_spread_low wait for the model.
+     - The first-order table per corner in the design notes, from the system runs named there. The crystal current at the chirp's end is 18.6 to 34.2 uA over the corners, 0.83 and 0.87 of typical at slow_cold and slow_hot (CI run of commit 811851c). The estimate gives 1.18 and 1.21 of typical there, above the 1.15 target, and signoff/pending lists it. The model has replaced the estimate (design notes, Start-up far longer than the first-order estimate): its start-up is 226 to 303 us, and the spread is 0.96 to 1.28 of typical.
    * - F3
      - The whole-circuit run took 23 CPU minutes at typical, its time points set by ngspice forcing trtol to 1 for XSPICE decks.
      - serious
@@ -121,7 +121,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - With boost dropped at one fixed time in every run, the run without injection loses boost early and the speedup reads high.
      - serious
      - The run without injection keeps boost on until its own 90%.
-     - Not covered yet. The model is not built (signoff/pending).
+     - The model bench's run without injection keeps boost until its own 90% (noinj_us 499 to 605 us). speedup reads 2.0005 to 2.25 over the corners and speedup_stretch is missed.
    * - R18
      - Ring units and bank units drawn as one array would cross two cells, each checked by LVS on its own.
      - moderate
@@ -146,7 +146,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - The chirp's third harmonic ends inside the crystal's band at the slow corners (last code near 8.5 MHz at slow_hot).
      - serious
      - Ring spread at code 63 lowered to 2.07 (one MIM plate a node) and the ring retuned, so slow_hot's last code is 9.40 MHz and fast_cold's 19.51 MHz.
-     - The project's row third_harmonic_clear (chirp.bottom_mhz at least 9.17 MHz, 12 samples at slow_cold and slow_hot, extracted): 9.38 MHz at worst. chirp_bottom_mismatch: 19.61 MHz at worst.
+     - The project's row third_harmonic_clear (chirp.bottom_mhz at least 9.17 MHz, 12 samples at slow_cold and slow_hot, extracted): 9.34 MHz at worst. chirp_bottom_mismatch: 19.61 MHz at worst. The model drives the crystal with the square wave's third harmonic beside the fundamental (tests/test_startup.py checks its drive at a third of the frequency).
    * - R23
      - With en high and rst_n low the ring ran at code 0 through the whole reset.
      - moderate

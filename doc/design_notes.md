@@ -201,3 +201,49 @@ The injected current meets its budget at every corner (at least 15 uA, and 0.83 
 handover_growth came out at 11.38% at slow_hot, and at typical growth_5us_pct was 15.54% at a 100 ps maximum step against 18.23% at 50 ps, while the crystal current agreed within 1.1%. The amplitude seemed to dip for about 0.5 us after release. The cause was the bench, not the hand-over. crystal_ua was read over the last three crystal cycles before drive_en fell, and there the arm also carries the current that the driver forces at the last code's frequency (9.4 MHz at slow_hot) and at its third harmonic (28.2 MHz), about 0.9 uA at slow_hot. Half the peak-to-peak of the sum depends on the phases at that moment, so the reading moved with the step and sat above the crystal's own amplitude by up to 4%. We read the waveforms that CI saved for commit b42e457 (system_waves.txt, every corner) cycle by cycle. Once the driver releases, the amplitude grows from the first cycle at the rate that Rn at boost gives, with no dip, and a fit at the crystal's frequency over the 12 cycles before and after the release differs by 0.5 to 1.8%, in both directions.
 
 Both windows now start at the fall of drive_en (three crystal cycles from there, and the same three cycles 5 us later), where only the crystal's own oscillation is left. The same waveforms then give growth_5us_pct of 19.2% at typical, 17.7% at slow_cold, 16.7% at slow_hot, 19.8% at fast_cold and 13.7% at fast_hot, and crystal_ua between 4.1% lower (slow_hot) and 0.4% higher (fast_hot) than before. At typical the 100 and 50 ps runs of the step table below, which gave 15.72% and 18.23% the old way, give 19.40% and 19.42%.
+
+## Start-up far longer than the first-order estimate
+
+The first model runs gave 236 us at typical, not the 122 us of the first-order estimate above or the 165 us of the plan, and a speedup of only 2.0 to 2.25. The estimate takes the growth at small-signal Rn all the way to 90%. The amplifier's large-signal Rn falls well before that. At typical and boost it is 854 ohm up to 50 uA, 710 ohm at 0.32 mA, 434 ohm at 0.5 mA and 97 ohm at 1.26 mA, because near 1.3 mA the swing at xin and xout approaches the supply and the pair compresses whatever its current. The steady bias reaches 1.29 mA and 90% of it is 1.16 mA, where Rn at boost is only about 40 ohm above Rm. The last stretch of growth, which the model prints as compression_us, therefore takes 116 us at typical and 169 and 185 us at fast_cold and fast_hot, where the boost's own steady amplitude (1.57 and 1.24 mA) sits closest to the steady one (1.31 and 1.05 mA). The run without injection pays the same compression, so the speedup is (382 + 116) / (13 + 107 + 116) at typical and not the 3.5 that the small-signal terms alone would give. The model's figures below are from `signoff sim signoff/naichirp.toml model` at each corner on the circuit of commit 6477181 (2026-12-23). No figure of the model is fitted.
+
+| Corner | Chirp (us) | Injected (uA) | Growth (us) | Compression (us) | Start-up (us) | Without injection (us) | Speedup | Over typical |
+|---|---|---|---|---|---|---|---|---|
+| typical | 12.7 | 24.2 | 107.2 | 116.5 | 236.5 | 499.0 | 2.11 | 1.00 |
+| slow_cold | 17.6 | 18.0 | 128.6 | 79.7 | 226.0 | 509.0 | 2.25 | 0.96 |
+| slow_hot | 18.2 | 19.3 | 128.3 | 95.7 | 242.2 | 525.6 | 2.17 | 1.02 |
+| fast_cold | 9.0 | 35.8 | 95.3 | 169.3 | 273.6 | 549.3 | 2.01 | 1.16 |
+| fast_hot | 9.8 | 30.7 | 107.7 | 185.1 | 302.6 | 605.4 | 2.0005 | 1.28 |
+
+## Start-up spread at the fast corners
+
+The start-up at fast_hot is 1.28 of typical against the 1.25 that the spread row allows, and fast_cold's speedup (2.008) and fast_hot's (2.0005) only just meet 2. Both come from the compression term above. Three attempts were made, each read through the model bench's block simulations at typical, fast_cold and fast_hot.
+
+1. The cycles setting. A longer chirp slows typical more than the fast corners, so the spread falls with N (1.287 at N = 2, 1.279 at N = 4, 1.267 at N = 8, 1.23 at N = 10, 1.195 at N = 16), but the speedup falls with it and fast_cold goes under 2 from N = 8 on (1.99, then 1.95 at N = 10). No setting meets both rows.
+2. The boost current 34% higher (xmb in xo_bias from 41 to 55 fingers, 430 uA at typical). The boost's own steady amplitude rises (fast_hot 1.24 to 1.29 mA) and the spread comes to 1.238 at N = 4. fast_cold passes its Rn peak, small-signal Rn at boost falls from 867 to 853 ohm, and its speedup drops to 1.974.
+3. The boost current 17% higher (48 fingers). Spread 1.259 at N = 4 and 1.245 at N = 8, fast_cold's speedup 1.985 and 1.970.
+
+With a boost bias set by a constant-gm reference, the fast corners trade the spread against the speedup, and no boost level or cycles setting meets both. The way out is more injected current or less compression. Driving xin in antiphase during the chirp would double the injected current and take about 3 time constants (80 us) off every corner, and a pair that keeps its Rn further up in amplitude at boost would cut the compression at the fast corners. Both are changes of the architecture. The design keeps 41 boost fingers and N = 4, where speedup is met at every corner, and startup_spread_high stays listed in signoff/pending at 1.28.
+
+## Seeded noise in ngspice lost its growth at every breakpoint
+
+The test of the model's noise start runs an ideal negative-resistance RLC from a seeded trrandom source. At first the ensemble's mean square came out at 0.08 of the formula after 30 us. Two things were wrong. All the trrandom sources of one run were strongly correlated (-0.84 between two circuits' currents), so 32 circuits in one deck were one sample. And the source's value steps every 1 ns set a breakpoint there, after which ngspice takes a first-order step, whose damping at 24 MHz and a 1 ns step cut the growth rate from 1.0e5 to 3.8e4 per second in a run started from an initial current. The test now draws each sample in its own run (setseed in a loop of the control block) and uses a 2 MHz stand-in for the crystal with a 0.5 ns maximum step and a 10 ns hold. It then agrees with the formula within 20% over 32 runs (1.196 of it).
+
+## Rn grid and driver impedance under large drive
+
+Two measurement traps in the block simulations. A forced arm current switched on at full amplitude leaves a net charge that drains through the 300 kohm feedback resistor for microseconds and shifts xin's DC point, so Rn at 0.3 to 0.8 mA read about 1% off after 2.5 us. The grid now runs one amplifier a bias level and steps the amplitude up, each step ramped over whole cycles from the settled point of the one before. The driver's Thevenin impedance read about 4 ohm off with one test-current phase, because a switching driver mixes a term in the conjugate of the test current into the result. Two test currents in quadrature, averaged, remove it. Also, at slow_cold ngspice stopped on a BSIM4 parameter check of xo_bias's l = 20 start-up device, so the block decks set ng_nomodcheck, as signoff's own decks do.
+
+## Boost time, restart and cycles setting
+
+The boost time is one datasheet constant. With boost held, the slowest corner reaches 90% at 302.6 us (fast_hot, table above), and 10% for the host's timer gives 333 us, rounded up to 335 us (BOOST_TIME in model/startup.py). Every corner is above 90% before that, so the injected start-up with boost released at 335 us equals the one with boost held. The run without injection keeps boost until its own 90%.
+
+The restart case (`make restart`, outside CI) starts the chirp with the crystal still ringing at 2 uA, the current that the minimum off time leaves (ringdown bench), at 16 phases. The worst phase adds 2 to 3 us:
+
+| Corner | From rest (us) | Restart, best phase (us) | Restart, worst phase (us) | Injected at the worst phase (uA) |
+|---|---|---|---|---|
+| typical | 236.5 | 234.4 | 238.7 | 22.3 |
+| slow_cold | 226.0 | 223.0 | 229.3 | 16.2 |
+| slow_hot | 242.2 | 239.3 | 245.4 | 17.4 |
+| fast_cold | 273.6 | 272.1 | 275.1 | 33.9 |
+| fast_hot | 302.6 | 300.7 | 304.7 | 28.8 |
+
+The worst restart at fast_hot (304.7 us) stays inside the boost time. The cycles sweep at typical (`make cycles`, doc/cycles.md) gives the shortest start-up at cycles = 1 (N = 4, 236.5 us), with N = 6 (237.1 us) and N = 2 (239.4 us) close behind. Above N = 8 the chirp lengthens faster than the injected current grows.
