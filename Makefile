@@ -6,7 +6,7 @@ FSM_VVP := $(BUILD)/rtl/chirp_fsm.vvp
 PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 
-.PHONY: all deps rtl layout merged layout_png crossings run test model_runs cycles restart model_plots transistor_startup clean
+.PHONY: all deps rtl layout merged layout_png crossings run test model_runs cycles restart model_plots transistor_startup spec_table clean
 
 all: rtl
 
@@ -77,6 +77,14 @@ model_plots: model_runs
 transistor_startup: deps rtl merged
 	signoff sim signoff/transistor_startup.toml startup --corner typical --samples 0 -j 1 --out $(BUILD)/startup
 	$(PYTHON) bench/plot_startup.py $(BUILD)/startup/spec/startup/typical doc/startup_transistors.png
+
+# signoff's results table of the last make test, kept for the datasheet
+spec_table:
+	test -f $(BUILD)/signoff/naichirp/spec/table.md
+	{ echo "# Results table"; echo; \
+	  echo "Copied by make spec_table from the spec/table.md that signoff wrote in its last run of signoff/naichirp.toml."; \
+	  echo "The Status column is signoff's own wording."; echo; \
+	  cat $(BUILD)/signoff/naichirp/spec/table.md; } > doc/spec_table.md
 
 # own tests, then the whole sign-off of every configuration; the pending list is printed either way
 CONFIGS := naichirp ring_osc cap_bank divider inj_driver

@@ -72,7 +72,7 @@ The crystal must be rated for 100 uW. The drive levels follow from the model's a
 
 ## Characteristics
 
-Start-up figures come from the start-up model, run with `signoff sim signoff/naichirp.toml model --corner CORNER` at each corner on 2026-12-23. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier and reference as schematics. These rows have not yet been through a CI run. Every other figure comes from the CI run of commit 811851c (`.ci/run` on a clean clone, 2026-12-23), taken from signoff's results table of that run. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
+Start-up figures come from the start-up model's bench at each corner in the CI run of commit 7163667 (`.ci/run` on a clean clone, 2026-12-23). The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier and reference as schematics. Every other figure comes from the CI run of commit 811851c (`.ci/run` on a clean clone, 2026-12-23), taken from signoff's results table of that run. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
 
 Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C, with the resistors and capacitors at their matching corner), and name the corner where they occur.
 
@@ -130,7 +130,7 @@ The results table of record is signoff's own, written in every CI run and kept a
 | Speedup, stretch | at least 3 | best 2.25 at slow_cold, 2.11 at typical (model) | not met, gates nothing |
 | Step between codes around 24 MHz (project's own) | at most 3% | 3.16% at slow_hot (extracted core, CI) | missed |
 
-The low side of the spread is met (0.96 of typical at slow_cold, against 0.75). The speedup row, at least 2 at every corner, is met by a hair at fast_hot (2.0005 in the model), so any slower start-up there breaks it. The model's agreement with the whole circuit on the crystal current at the end of the chirp has not been through a CI run yet. signoff/pending lists every open row with its attempts.
+The low side of the spread is met (0.96 of typical at slow_cold, against 0.75). The speedup row, at least 2 at every corner, is met by a hair at fast_hot (2.0005 in the model), so any slower start-up there breaks it. The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 1.2 to 7.5% over the corners (model_agreement, at most 20%, CI run of commit 7163667). signoff/pending lists every open row with its attempts.
 
 ## Whole circuit and layout
 
@@ -138,7 +138,9 @@ The low side of the spread is met (0.96 of typical at slow_cold, against 0.75). 
 
 The plot shows the whole circuit on transistors at typical with cycles = 1 (extracted core, schematic amplifier and reference, state machine in Icarus), from the typical system run of the CI run of commit 811851c. The chirp crosses the crystal near code 22 and leaves 22.5 uA when done rises. The short dips in the code come at carries (31 to 32, for example), where the lower bits fall just before the next bit rises. `make run` runs the same simulation and draws build/run/system_typical.png.
 
-The whole start-up on transistors, from en to past 90% with boost held, is compared with the model's curve by `make transistor_startup`, which takes about an hour of CPU outside CI and draws doc/startup_transistors.png (bench/plot_startup.py). It has not been run yet.
+The whole start-up on transistors at typical, from power-up to past 90% with boost held, reaches 90% 247.6 us after rst_n rises, against 236.5 us in the model (`make transistor_startup`, about an hour of CPU outside CI, on the circuit of commit 7163667). The plot below compares the two curves (bench/plot_startup.py).
+
+![Whole start-up, transistors against the model](startup_transistors.png)
 
 ![Drawn chirp core](chirp_core.png)
 

@@ -247,3 +247,9 @@ The restart case (`make restart`, outside CI) starts the chirp with the crystal 
 | fast_hot | 302.6 | 300.7 | 304.7 | 28.8 |
 
 The worst restart at fast_hot (304.7 us) stays inside the boost time. The cycles sweep at typical (`make cycles`, doc/cycles.md) gives the shortest start-up at cycles = 1 (N = 4, 236.5 us), with N = 6 (237.1 us) and N = 2 (239.4 us) close behind. Above N = 8 the chirp lengthens faster than the injected current grows.
+
+## Whole start-up on transistors against the model
+
+`make transistor_startup` ran the whole circuit at typical from power-up to 300 us with boost held (N = 4, 200 ps maximum step, 51 CPU minutes), on the circuit of commit 7163667, 2026-12-23. The motional current, read as its peak in each 24 MHz period, stays above 90% of the model's steady amplitude (1.29 mA) from 247.6 us after rst_n rises. The model, from the block runs of the same command, gives 236.5 us from en, 4.5% sooner. Over the chirp the two agree within 7.5% (model_agreement, CI). The plot is doc/startup_transistors.png (bench/plot_startup.py).
+
+![Whole start-up, transistors and model](startup_transistors.png)
