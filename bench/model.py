@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import startup  # noqa: E402
-from model.blocks import Blocks, measure  # noqa: E402
+from model.blocks import Blocks, measure_in_run  # noqa: E402
 from model.spice import BenchError, corner  # noqa: E402
 
 # restart case
@@ -49,10 +49,7 @@ def corner_startup(blocks, crystal, cycles, boost_time):
 
 def bench():
     run = corner()
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve() / "blocks"
-    folder.mkdir(exist_ok=True)
-    blocks = measure(folder)
-    blocks.to_json(folder / "blocks.json")
+    blocks = measure_in_run(Path(os.environ["SIGNOFF_DIR"]).resolve())
     figures = corner_startup(blocks, startup.Crystal.from_deck(), startup.RECOMMENDED_CYCLES, startup.BOOST_TIME)
     print(f"corner {run['name']}, cycles {startup.RECOMMENDED_CYCLES}, boost released at {startup.BOOST_TIME * 1e6:.0f} us")
     for name, value in figures.items():
@@ -103,7 +100,7 @@ def main():
             restart(arguments.restart)
         else:
             bench()
-    except (BenchError, startup.ModelError) as error:
+    except BenchError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     return 0

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import startup  # noqa: E402
-from model.blocks import measure  # noqa: E402
+from model.blocks import measure_in_run  # noqa: E402
 from model.spice import CRYSTAL, BenchError, corner, kit_cells, ngspice, read_numbers  # noqa: E402
 
 DECK = ROOT / "bench" / "system.sp"
@@ -100,10 +100,7 @@ def envelope(time, current, frequency=24e6):
 def compare_full(folder, run):
     """Whole start-up on transistors at N = 4 against the model's curve from the same corner's blocks."""
     times, peaks = full_startup(folder, run)
-    blocks_folder = folder / "blocks"
-    blocks_folder.mkdir(exist_ok=True)
-    blocks = measure(blocks_folder)
-    blocks.to_json(blocks_folder / "blocks.json")
+    blocks = measure_in_run(folder)
     crystal = startup.Crystal.from_deck()
     source, boost, steady, floor = startup.from_blocks(blocks, crystal)
     _, model = startup.injected(blocks.ring_hz, source, crystal, boost, steady, startup.SHORT_CYCLES,
@@ -134,19 +131,15 @@ def main():
         for name in FIGURES:
             print(f"{name} = {figures[name]:.6g}", flush=True)
 
-        blocks_folder = folder / "blocks"
-        blocks_folder.mkdir(exist_ok=True)
-        blocks = measure(blocks_folder)
-        blocks.to_json(blocks_folder / "blocks.json")
+        blocks = measure_in_run(folder)
         crystal = startup.Crystal.from_deck()
         source = startup.from_blocks(blocks, crystal)[0]
-        swept = startup.chirp(blocks.ring_hz, startup.dwell_cycles(startup.SHORT_CYCLES), source, crystal,
-                              start=startup.SYNC_CYCLES / blocks.ring_hz[0])
+        swept = startup.chirp_from_en(blocks.ring_hz, startup.SHORT_CYCLES, source, crystal)
         model_ua = swept.current * 1e6
         print(f"model_crystal_ua = {model_ua:.6g}")
         print(f"model_chirp_us = {(swept.end - swept.start) * 1e6:.6g}")
         print(f"agreement_pct = {abs(model_ua / figures['crystal_ua'] - 1) * 100:.4g}")
-    except (BenchError, startup.ModelError) as error:
+    except BenchError as error:
         print(f"system: {error}", file=sys.stderr)
         return 1
     return 0

@@ -573,6 +573,15 @@ def measure(folder: Path) -> Blocks:
                   rn_steady=rn_steady, x_steady=x_steady, noise_boost=noise_boost, noise_steady=noise_steady)
 
 
+def measure_in_run(run_folder):
+    """measure() in the run folder's blocks/, with blocks.json kept there for the sweeps and plots."""
+    folder = Path(run_folder) / "blocks"
+    folder.mkdir(exist_ok=True)
+    blocks = measure(folder)
+    blocks.to_json(folder / "blocks.json")
+    return blocks
+
+
 def summary(blocks, rm):
     """Figures for the bench's printout."""
     amplitudes = blocks.amplitudes

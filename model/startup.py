@@ -246,13 +246,17 @@ def finish(start_amplitude, growth_start, crystal, boost, steady, boost_until, c
                    np.concatenate([np.asarray(chirp_amplitudes, dtype=float), amplitudes]))
 
 
+def chirp_from_en(ring_hz, cycles, source, crystal, envelope=0j):
+    """The chirp at a cycles setting, starting SYNC_CYCLES of code 0 after en rises."""
+    return chirp(ring_hz, dwell_cycles(cycles), source, crystal, start=SYNC_CYCLES / ring_hz[0], envelope=envelope)
+
+
 def injected(ring_hz, source, crystal, boost, steady, cycles, boost_until, floor=0.0, envelope=0j):
     """The chirp from en rising, then growth with boost until boost_until.
 
     Growth starts from the chirp's current and the noise floor added in power, so a chirp
     that misses the crystal leaves the plain amplifier's start."""
-    ring_hz = np.asarray(ring_hz, dtype=float)
-    swept = chirp(ring_hz, dwell_cycles(cycles), source, crystal, start=SYNC_CYCLES / ring_hz[0], envelope=envelope)
+    swept = chirp_from_en(ring_hz, cycles, source, crystal, envelope)
     start_amplitude = math.hypot(swept.current, floor)
     if start_amplitude <= 0:
         raise ModelError("the chirp leaves no current and no noise floor was given")
