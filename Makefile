@@ -36,8 +36,8 @@ layout_png: layout
 # each block's shortest bench at the crossings of the ranges, written to doc/crossings.md
 # A run that gives no value still leaves the table, with n/a in its place, and the target
 # then fails.
-CROSSING_BENCHES := chirp step amp_rn bias_start bias_loop leakage driver_rout divider_toggle
-CROSSING_CORNERS := typical,slow_cold,fast_hot_low_vdd,slow_cold_low_rc,slow_hot_low_rc,fast_cold_high_rc,fast_hot_high_rc
+CROSSING_BENCHES := chirp step amp_rn bias_start bias_loop leakage driver_rout divider_toggle amp_loop
+CROSSING_CORNERS := typical,typical_cold_low_vdd,typical_hot_high_vdd,slow_cold,fast_hot_low_vdd,slow_cold_low_rc,slow_hot_low_rc,fast_cold_high_rc,fast_hot_high_rc
 crossings: merged
 	status=0; signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings || status=$$?; \
@@ -73,7 +73,7 @@ restart: model_runs
 model_plots: model_runs
 	$(PYTHON) bench/plot_model.py --out doc $(MODEL_BLOCKS)
 
-# whole start-up on transistors at typical against the model's curve (about an hour of CPU)
+# whole start-up on transistors at typical against the model's curve (about 35 minutes on one core)
 transistor_startup: deps rtl merged
 	signoff sim signoff/transistor_startup.toml startup --corner typical --samples 0 -j 1 --out $(BUILD)/startup
 	$(PYTHON) bench/plot_startup.py $(BUILD)/startup/spec/startup/typical doc/startup_transistors.png

@@ -1,6 +1,7 @@
 * amp_rn: negative resistance seen by the crystal's motional arm at 24 MHz
 .include "../design/xo_bias.spice"
 .include "../design/xo_amp.spice"
+.include "../design/xo_alc.spice"
 
 * supplies, one set for each bias level
 vdda_s vdda_s 0 {vdd}
@@ -9,6 +10,8 @@ vss_bias_s vss_bias_s 0 0
 vss_amp_s vss_amp_s 0 0
 vss_bias_b vss_bias_b 0 0
 vss_amp_b vss_amp_b 0 0
+vss_alc_s vss_alc_s 0 0
+vss_alc_b vss_alc_b 0 0
 vdda_lo vdda_lo 0 {vdd}
 vdda_hi vdda_hi 0 {vdd}
 vss_amp_lo vss_amp_lo 0 0
@@ -23,23 +26,27 @@ rhold low_drv hold 1k
 rboost_b en_drv boost_b 1k
 
 * steady bias
-xbias_s vdda_s vss_bias_s en boost_s src_s xo_bias
+xbias_s vdda_s vss_bias_s en boost_s src_s alc_bias_s xo_bias
 xamp_s vdda_s vss_amp_s src_s xin_s xout_s en hold xo_amp
+xalc_s vdda_s vss_alc_s en hold xin_s xout_s alc_bias_s src_s xo_alc
 c0_s xin_s xout_s 2p
 
 * boost bias
-xbias_b vdda_b vss_bias_b en boost_b src_b xo_bias
+xbias_b vdda_b vss_bias_b en boost_b src_b alc_bias_b xo_bias
 xamp_b vdda_b vss_amp_b src_b xin_b xout_b en hold xo_amp
+xalc_b vdda_b vss_alc_b en hold xin_b xout_b alc_bias_b src_b xo_alc
 c0_b xin_b xout_b 2p
 
 * Boost bias with the amplifier current 20% lower and 20% higher. The ideal sources are
 * set from the boost current once the operating point is known.
-xbias_lo vdda_lo 0 en boost_b src_lo xo_bias
+xbias_lo vdda_lo 0 en boost_b src_lo alc_bias_lo xo_bias
 xamp_lo vdda_lo vss_amp_lo src_lo xin_lo xout_lo en hold xo_amp
+xalc_lo vdda_lo 0 en hold xin_lo xout_lo alc_bias_lo src_lo xo_alc
 c0_lo xin_lo xout_lo 2p
 itrim_lo src_lo 0 dc 0
-xbias_hi vdda_hi 0 en boost_b src_hi xo_bias
+xbias_hi vdda_hi 0 en boost_b src_hi alc_bias_hi xo_bias
 xamp_hi vdda_hi vss_amp_hi src_hi xin_hi xout_hi en hold xo_amp
+xalc_hi vdda_hi 0 en hold xin_hi xout_hi alc_bias_hi src_hi xo_alc
 c0_hi xin_hi xout_hi 2p
 itrim_hi vdda_hi src_hi dc 0
 
@@ -55,7 +62,7 @@ iout_hi 0 xout_hi dc 0 ac 0
 
 .control
 save v(xin_s) v(xout_s) v(xin_b) v(xout_b) v(src_s) v(src_b) i(vss_bias_s) i(vss_amp_s) i(vss_bias_b) i(vss_amp_b)
-+ v(xin_lo) v(xout_lo) v(xin_hi) v(xout_hi) i(vss_amp_lo) i(vss_amp_hi)
++ v(xin_lo) v(xout_lo) v(xin_hi) v(xout_hi) i(vss_amp_lo) i(vss_amp_hi) i(vss_alc_s) i(vss_alc_b)
 op
 let xin_v = v(xin_s)
 let xout_v = v(xout_s)
@@ -64,7 +71,9 @@ let src_boost_v = v(src_b)
 let ref_ua = 1e6 * i(vss_bias_s)
 let amp_ua = 1e6 * i(vss_amp_s)
 let amp_boost_ua = 1e6 * i(vss_amp_b)
-print xin_v xout_v src_v src_boost_v ref_ua amp_ua amp_boost_ua
+let alc_ua = 1e6 * i(vss_alc_s)
+let alc_boost_ua = 1e6 * i(vss_alc_b)
+print xin_v xout_v src_v src_boost_v ref_ua amp_ua amp_boost_ua alc_ua alc_boost_ua
 let trim = 0.2 * i(vss_amp_b)
 set trim = $&trim
 alter itrim_lo dc = $trim

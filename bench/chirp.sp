@@ -5,6 +5,7 @@ naichirp chirp core: divided ring frequency at codes 0 and 63
 .include "../design/inj_driver.spice"
 .include "../design/xo_bias.spice"
 .include "../design/xo_amp.spice"
+.include "../design/xo_alc.spice"
 .include "crystal.spice"
 
 * supplies
@@ -33,11 +34,12 @@ xbank 0 b0 b1 b2 b3 b4 b5 n1 n2 n3 n4 n5 cap_bank
 xdiv vddc 0 enable ring_out clk clk_b divider
 xdrv vddc 0 enable clk xout inj_driver
 
-* Amplifier on the crystal as in the whole circuit, biased at boost from the start and
+* Amplifier and regulator on the crystal as in the whole circuit, biased at boost from the start and
 * held while the driver runs
 ramp_on vdda amp_on 1k
-xbias vdda 0 amp_on amp_on amp_src xo_bias
+xbias vdda 0 amp_on amp_on amp_src alc_bias xo_bias
 xamp vdda 0 amp_src xin xout amp_on enable xo_amp
+xalc vdda 0 amp_on enable xin xout alc_bias amp_src xo_alc
 xq xin xout crystal
 cw_clk clk 0 5f
 

@@ -93,12 +93,12 @@ def misses(value, row):
 def logged(out, figure, corner):
     """A figure as the run printed it, for a row that values.csv leaves out."""
     bench, name = figure.split(".")
-    log = out / "spec" / bench / corner / "run.log"
-    if not log.exists():
-        return None
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)")
-    found = [pattern.match(line) for line in log.read_text(errors="replace").splitlines()]
-    found = [match for match in found if match]
+    found = []
+    # a deck prints into run.log, a bench's post step into post.log
+    for log in (out / "spec" / bench / corner / "run.log", out / "spec" / bench / corner / "post.log"):
+        if log.exists():
+            found += [match for match in map(pattern.match, log.read_text(errors="replace").splitlines()) if match]
     return float(found[-1].group(1)) if found else None
 
 
@@ -203,9 +203,9 @@ def main():
     ]
     if from_logs:
         lines += [
-            "The values file of the run leaves out " + ", ".join(sorted(from_logs)) + ", because "
-            "one of its runs gave no value, so the other corners' figures were read from their own "
-            "run logs.",
+            "The values file of the run leaves out " + ", ".join(sorted(from_logs)) + " (it leaves "
+            "out a row that one run gave no value for, or one added to signoff/crossings.toml after the "
+            "run), so these figures were read from the runs' own logs.",
             "",
         ]
     lines += [

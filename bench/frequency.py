@@ -17,7 +17,9 @@ from model.spice import (BenchError, arm_impedance, crossings, crystal_values, d
 SUPPLIES = (1.62, 1.98)
 TEMPERATURES = (-40.0, 125.0)
 DRIVE_HZ = 24e6
-AMPLITUDES = (0.5e-3, 0.8e-3, 1.2e-3, 1.8e-3, 2.7e-3)
+# The grid reaches down to 0.1 mA, under the regulator's set level, and up past the level at
+# every corner (0.35 to 0.49 mA in the crossing runs), so that it brackets Rm.
+AMPLITUDES = (0.1e-3, 0.2e-3, 0.3e-3, 0.4e-3, 0.5e-3, 0.8e-3, 1.2e-3)
 
 # The frequency run keeps one maximum step at every point, so the integration's own
 # phase error is the same everywhere and drops out of the span.
@@ -32,8 +34,14 @@ STATE_SETTLE = 14e-6
 RN_WINDOW_CYCLES = 24
 RN_STEP = 200e-12
 RN_SAMPLES_PER_CYCLE = 32
-RN_TOLERANCE = 0.5
-RN_TRIES = 4
+# With the regulator acting, Rn falls by tens of ohm for 0.1% of amplitude, so the search ends
+# within 10 ohm of Rm, or once its bracket is narrower than 1% of amplitude. 10 ohm moves the
+# amplitude by 0.3% over the frequency run, and the regulator acts on what is left there.
+RN_TOLERANCE = 10.0
+AMPLITUDE_TOLERANCE = 1e-2
+RN_TRIES = 12
+# later steps start from the previous state, and the regulator's filter (under 1 us) settles in 4 us
+STEP_SETTLE = 4e-6
 
 
 # measurement
@@ -104,10 +112,11 @@ def span_ppm(frequencies):
 # decks
 
 def amplifier(suffix):
-    """One steady-bias amplifier with its reference, control pins through 1 kohm."""
+    """One steady-bias amplifier with its reference and regulator, control pins through 1 kohm."""
     return f"""
-xbias{suffix} vdda vss en{suffix} boost{suffix} src{suffix} xo_bias
+xbias{suffix} vdda vss en{suffix} boost{suffix} src{suffix} alc_bias{suffix} xo_bias
 xamp{suffix} vdda vss src{suffix} xin{suffix} xout{suffix} en{suffix} hold{suffix} xo_amp
+xalc{suffix} vdda vss en{suffix} hold{suffix} xin{suffix} xout{suffix} alc_bias{suffix} src{suffix} xo_alc
 ren{suffix} vdda en{suffix} 1k
 rboost{suffix} vss boost{suffix} 1k
 rhold{suffix} vss hold{suffix} 1k
@@ -220,9 +229,13 @@ def point(vdd, temp, folder, rm):
     low, high = bracket(AMPLITUDES, rn, rm)
     amplitude = secant(low, high, rm)
 
-    # Secant steps on the single amplifier until Rn meets Rm. The grid runs settle for less
-    # time, so the first step only borrows the grid's slope.
-    conditions, settle, last = "", STATE_SETTLE, None
+    # Steps on the single amplifier until Rn meets Rm, inside a bracket that each step narrows.
+    # The grid runs settle for less time, so the first bracket is only the grid's. With the
+    # regulator acting, Rn falls from hundreds of ohm to below zero within a few percent of
+    # amplitude, so a secant step alone can leave the bracket. A step that would is replaced by
+    # the bracket's geometric middle, and the search also ends once the bracket is narrower
+    # than AMPLITUDE_TOLERANCE, where the growth that Rn - Rm leaves is negligible over the run.
+    conditions, settle, last_side = "", STATE_SETTLE, None
     for _ in range(RN_TRIES):
         ngspice(state_deck(vdd, temp, amplitude, where, settle, conditions), "state", where, temp)
         arm_time, (arm_voltage,) = read_wrdata(where / "arm.data", 1)
@@ -232,11 +245,26 @@ def point(vdd, temp, folder, rm):
         print(f"{tag}: Rn {impedance.real:.2f} ohm at {amplitude * 1e3:.4f} mA", file=sys.stderr, flush=True)
         if abs(impedance.real - rm) <= RN_TOLERANCE:
             break
-        here = (amplitude, impedance.real)
-        if last is None:
-            last = parallel_point(here, low, high)
-        amplitude, last = secant(last, here, rm), here
-        conditions, settle = node_conditions(state), RN_SETTLE
+        side = impedance.real > rm
+        if side:
+            low = (amplitude, impedance.real)
+        else:
+            high = (amplitude, impedance.real)
+        if low[0] >= high[0]:
+            raise BenchError(f"{tag}: Rn {low[1]:.2f} ohm at {low[0] * 1e3:.4f} mA and {high[1]:.2f} ohm at "
+                             f"{high[0] * 1e3:.4f} mA do not bracket {rm} ohm")
+        if high[0] / low[0] - 1 <= AMPLITUDE_TOLERANCE:
+            break
+        # Illinois step: when the same end moves twice running, the other end's distance from
+        # Rm is halved, so that the bracket closes from both sides
+        if side == last_side:
+            if side:
+                high = (high[0], rm + (high[1] - rm) / 2)
+            else:
+                low = (low[0], rm + (low[1] - rm) / 2)
+        last_side = side
+        amplitude = inside(secant(low, high, rm), low[0], high[0])
+        conditions, settle = node_conditions(state), STEP_SETTLE
     else:
         raise BenchError(f"{tag}: Rn at the steady amplitude stays {impedance.real:.2f} ohm, not {rm} ohm")
 
@@ -252,13 +280,10 @@ def point(vdd, temp, folder, rm):
     }
 
 
-def parallel_point(point, first, second):
-    """A second point beside point, on the slope that first and second set (log Rn or Rn against log amplitude)."""
-    (amplitude, rn), (amplitude_1, rn_1), (amplitude_2, rn_2) = point, first, second
-    scale = amplitude_2 / amplitude_1
-    if rn > 0 and rn_1 > 0 and rn_2 > 0:
-        return amplitude * scale, rn * rn_2 / rn_1
-    return amplitude * scale, rn + rn_2 - rn_1
+def inside(amplitude, low, high):
+    """amplitude if it lies in the middle 80% of (low, high) in log terms, else their geometric middle."""
+    share = math.log(amplitude / low) / math.log(high / low) if amplitude > 0 else -1.0
+    return amplitude if 0.1 <= share <= 0.9 else math.sqrt(low * high)
 
 
 def describing_frequency(lm, cm, reactance):

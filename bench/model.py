@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 
 from model import startup  # noqa: E402
 from model.blocks import Blocks, measure_in_run  # noqa: E402
-from model.spice import BenchError, corner  # noqa: E402
+from model.spice import BenchError, corner, print_figures  # noqa: E402
 
 # restart case
 RESTART_CURRENT = 2e-6
@@ -31,6 +31,8 @@ def corner_startup(blocks, crystal, cycles, boost_time):
     swept, run = startup.injected(*settings, boost_time, floor=floor)
     _, held = startup.injected(*settings, math.inf, floor=floor)
     plain = startup.without_injection(blocks.noise_boost, crystal, boost, steady, blocks.temp)
+    # Compression is the growth's time above its small-signal time: from the chirp's end (from
+    # the noise floor for noinj_) to 90%, less what the small-signal Rn at boost takes for that ratio.
     return {
         "startup_us": run.time * 1e6,
         "noinj_us": plain.time * 1e6,
@@ -52,8 +54,7 @@ def bench():
     blocks = measure_in_run(Path(os.environ["SIGNOFF_DIR"]).resolve())
     figures = corner_startup(blocks, startup.Crystal.from_deck(), startup.RECOMMENDED_CYCLES, startup.BOOST_TIME)
     print(f"corner {run['name']}, cycles {startup.RECOMMENDED_CYCLES}, boost released at {startup.BOOST_TIME * 1e6:.0f} us")
-    for name, value in figures.items():
-        print(f"{name} = {value:.5g}")
+    print_figures(figures, 5)
 
 
 def sweep_cycles(paths):

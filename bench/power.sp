@@ -1,11 +1,16 @@
 naichirp steady power, ring off, boost low
 .include "../design/xo_bias.spice"
 .include "../design/xo_amp.spice"
+.include "../design/xo_alc.spice"
 .include "../design/ring_osc.spice"
 .include "../design/cap_bank.spice"
 .include "../design/divider.spice"
 .include "../design/inj_driver.spice"
 .include "crystal.spice"
+
+* Arm current at the start: 0.43 mA, the regulated level at typical (amp_loop's
+* steady_ma). The regulator starts at rest; at typical the arm reads 0.432 mA at the end.
+.param arm_start=0.43m
 
 * supplies
 vsa vdda_src 0 {vdd}
@@ -14,16 +19,21 @@ rsa vdda_src vdda 0.5
 rsc vddc_src vddc 0.5
 
 * control levels through kit buffers
-ven en_drv 0 pwl(0 0 0.2u 0 0.201u {vdd})
+ven en_drv 0 {vdd}
 ren en_drv en_in 1k
 xben en_in 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
 rlow low_in 0 1k
 xblow low_in 0 0 vdda vdda low sky130_fd_sc_hd__buf_2
 
-* amplifier at steady bias, crystal started near its steady current
-xbias vdda 0 en low amp_src xo_bias
+* amplifier and regulator at steady bias
+xbias vdda 0 en low amp_src alc_bias xo_bias
 xamp vdda 0 amp_src xin xout en low xo_amp
-xq xin xout crystal i0=1.3m
+xalc vdda 0 en low xin xout alc_bias amp_src xo_alc
+xq xin xout crystal
+
+* Lm is a short in the operating point, so this source sets the arm current there, at a peak.
+* It is gone 1 ps into the run.
+iinit xq.m1 xin pwl(0 {arm_start} 1p 0)
 
 * chirp core powered down
 xring vddc 0 low n1 n2 n3 n4 n5 ring_out ring_osc
@@ -31,11 +41,14 @@ xbank 0 low low low low low low n1 n2 n3 n4 n5 cap_bank
 xdiv vddc 0 low ring_out clk clk_b divider
 xdrv vddc 0 low clk xout inj_driver
 
-.tran 1n 12u 0 100p uic
-* 96 crystal cycles, so the signal current averages out
-.meas tran amp_i avg i(vsa) from=8u to=12u
-.meas tran core_i avg i(vsc) from=8u to=12u
+.tran 1n 40u 0 1n
+* the last 96 crystal cycles, so the signal current averages out
+.meas tran amp_i avg i(vsa) from=36u to=40u
+.meas tran core_i avg i(vsc) from=36u to=40u
 .meas tran steady_uw param='-(amp_i + core_i) * vdd * 1e6'
 .meas tran vdda_ua param='-amp_i * 1e6'
-.meas tran xout_pp pp v(xout) from=11u to=12u
+.meas tran arm_max max i(l.xq.lm) from=39u to=40u
+.meas tran arm_min min i(l.xq.lm) from=39u to=40u
+.meas tran arm_ma param='(arm_max - arm_min) / 2 * 1e3'
+.meas tran xout_pp pp v(xout) from=39u to=40u
 .end

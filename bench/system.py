@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from model import startup  # noqa: E402
-from model.blocks import measure_in_run  # noqa: E402
+from model.blocks import measure_chirp, measure_in_run  # noqa: E402
 from model.spice import CRYSTAL, BenchError, corner, kit_cells, ngspice, read_numbers  # noqa: E402
 
 DECK = ROOT / "bench" / "system.sp"
@@ -29,7 +29,7 @@ KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_h
 FIGURES = ("chirp_us", "crystal_ua", "crystal_5us_ua", "growth_5us_pct", "vddc_chirp_ua", "core_off_ua")
 # whole start-up: one maximum step for the whole run, which the 24 MHz growth sets once the ring stops
 FULL_STEP = 200e-12
-FULL_STOP = 300e-6
+FULL_STOP = 160e-6
 RESET_RELEASE = 1e-6
 
 INCLUDE = re.compile(r"(?im)^\.include\s.*$\n?")
@@ -131,10 +131,9 @@ def main():
         for name in FIGURES:
             print(f"{name} = {figures[name]:.6g}", flush=True)
 
-        blocks = measure_in_run(folder)
+        ring_hz, source = measure_chirp(folder / "blocks")
         crystal = startup.Crystal.from_deck()
-        source = startup.from_blocks(blocks, crystal)[0]
-        swept = startup.chirp_from_en(blocks.ring_hz, startup.SHORT_CYCLES, source, crystal)
+        swept = startup.chirp_from_en(ring_hz, startup.SHORT_CYCLES, source, crystal)
         model_ua = swept.current * 1e6
         print(f"model_crystal_ua = {model_ua:.6g}")
         print(f"model_chirp_us = {(swept.end - swept.start) * 1e6:.6g}")

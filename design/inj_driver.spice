@@ -12,7 +12,7 @@ XNu1 pg in pu vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.48 as=0.48 pd=2.96 ps=
 XNu2 pu drive_en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.48 as=0.48 pd=2.96 ps=2.96
 XPu3 pm pg vddc vddc sky130_fd_pr__pfet_01v8_hvt w=4 l=0.15 ad=1.92 as=1.92 pd=8.96 ps=8.96 ; taper of about 4
 XNu3 pm pg vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.96 as=0.96 pd=4.96 ps=4.96
-XPu4 pgate pm vddc vddc sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 ad=9.6 as=9.6 pd=44.8 ps=44.8 ; strong turn-off, drawn as five of 4 um
+XPu4 pgate pm vddc vddc sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=11.52 as=11.52 pd=53.76 ps=53.76 ; strong turn-off, drawn as six of 4 um
 XNu4 pgate pm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.92 as=1.92 pd=8.96 ps=8.96 ; weak turn-on, limits crowbar
 
 * pull-down path, ng = NOR(in, en_b)
@@ -26,7 +26,10 @@ XPd4 ngate nm vddc vddc sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 ad=2.88 as=2.88 p
 XNd4 ngate nm vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=3.84 as=3.84 pd=17.92 ps=17.92 ; strong turn-off, drawn as two of 4 um
 
 * output stage
-* hvt pull-up because a plain pfet_01v8 leaks about 0.2 uA/um at ff and 125 C
-XPout xout pgate vddc vddc sky130_fd_pr__pfet_01v8_hvt w=200 l=0.15 ad=28 as=29.5 pd=211.2 ps=221.8 ; 40 fingers of 5 um, for 50 ohm at fast_cold where the hvt device is weakest
+* hvt pull-up because a plain pfet_01v8 leaks about 0.2 uA/um at ff and 125 C. The kit's
+* ff hvt PMOS is weaker than its tt one, so the rising edge sets Rout at the fast corners.
+* Its weakest case is ff at 1.62 V and 125 C, 41.5 ohm extracted (driver_rout at
+* fast_hot_low_vdd).
+XPout xout pgate vddc vddc sky130_fd_pr__pfet_01v8_hvt w=240 l=0.15 ad=33.6 as=35.1 pd=253.44 ps=264.04 ; 48 fingers of 5 um
 XNout xout ngate vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=5.6 as=7.1 pd=42.24 ps=52.84 ; 8 fingers of 5 um
 .ends inj_driver

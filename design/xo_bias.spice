@@ -1,6 +1,6 @@
 * xo_bias: constant-gm reference and amplifier bias mirror
 
-.subckt xo_bias vdda vss en boost amp_src
+.subckt xo_bias vdda vss en boost amp_src alc_bias
 
 * enable and boost logic
 xinv_en_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -33,12 +33,15 @@ xoff_nb nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 * amplifier mirror, 27 fingers for 128 uA steady, L = 1 for output resistance
 xma amp_src pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* boost fingers, 41 more for 321 uA; gates switched between pb and vdda so that
+* boost fingers, 82 more for about 515 uA; gates switched between pb and vdda so that
 * no switch sits in the current path at 1.62 V
 xtg_n pbb boost pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtg_p pbb boostb pb vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_pbb pbb boost vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb amp_src pbb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=41 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb amp_src pbb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=82 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* regulator bias, one finger of the amplifier mirror
+xmalc alc_bias pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wire estimates
 cw_pb pb vss 20f

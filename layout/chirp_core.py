@@ -553,7 +553,7 @@ def inj_driver(layout):
         (("Nu1", 1, "pu", "in", "pg"), ("Pu1", 1, "vddc", "in", "pg")),
         (("Nu3", 2, "vss", "pg", "pm"), ("Pu3", 4, "vddc", "pg", "pm")),
         (("Nu4", 4, "vss", "pm", "pgate"), split),
-        (None, split), (None, split), (None, split), (None, split),
+        (None, split), (None, split), (None, split), (None, split), (None, split),
         (("Nd1", 0.5, "vss", "in", "ng"), ("Pd1", 2, "vddc", "in", "nd")),
         (("Nd2", 0.5, "ng", "en_b", "vss"), ("Pd2", 2, "nd", "en_b", "ng")),
         (("Nd3", 1.5, "vss", "ng", "nm"), ("Pd3", 3, "vddc", "ng", "nm")),
@@ -572,7 +572,7 @@ def inj_driver(layout):
     # output devices, each in its own ring, beyond the well spacing from the predriver
     x = extent.right + 1.8
     n_ring, n_plate, n_gate = output_device(cell, "nfet_01v8", 40, 8, x, extent.bottom, "bottom", "p")
-    p_ring, p_plate, p_gate = output_device(cell, "pfet_01v8_hvt", 200, 40, x, extent.top, "top", "n", from_top=True)
+    p_ring, p_plate, p_gate = output_device(cell, "pfet_01v8_hvt", 240, 48, x, extent.top, "top", "n", from_top=True)
     if p_ring.bottom < n_ring.top + 0.8:
         raise ValueError("output rings too close")
 

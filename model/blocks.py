@@ -12,7 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from model.spice import (BenchError, arm_impedance, corner, crossings, crystal_values, deck_head,
-                         fundamental, kit_cells, ngspice, read_wrdata)
+                         fundamental, kit_cells, ngspice, print_figures, read_wrdata)
+from model.startup import Amplifier, Source
 
 DRIVE_HZ = 24e6
 PERIOD = 1 / DRIVE_HZ
@@ -38,13 +39,23 @@ DRIVER_WINDOW_CYCLES = 8
 TEST_CURRENT = 50e-6
 
 # amplifier against arm current
-AMPLITUDES = tuple(5e-6 * 10 ** (index / 5) for index in range(16))
-# Each amplitude starts from the DC point that the one below it left, so it settles within
-# its dwell even where the feedback resistor alone takes microseconds (0.3 to 0.8 mA).
-RN_STEP = 400e-12
-RN_DWELL_CYCLES = 32
+# Steps of 2.5 below 0.1 mA, where Rn is flat, then twenty a decade through the regulator's
+# knee. The two points past 1 mA reach where the pair alone limits, without the regulator.
+POINTS_PER_DECADE = 20
+AMPLITUDES = (tuple(5e-6 * 10 ** (index * 2 / 5) for index in range(4))
+              + tuple(1e-4 * 10 ** (index / POINTS_PER_DECADE) for index in range(POINTS_PER_DECADE + 1))
+              + (10 ** -2.8, 10 ** -2.6))
+# Each amplitude starts from the state that the one below it left, and is held for five of
+# the regulator filter's time constants before its window, so that the regulator has settled.
+# xo_alc's filter is 2.9 pF on 200 kohm (0.58 us) with about 0.3 us more at the shunt gate, so
+# 1 us bounds it. A 1.5 us bound moved the model's start-up at typical by 0.02% (design notes).
+FILTER_TAU = 1.0e-6
+SETTLE_TAUS = 5
+RN_SETTLE_CYCLES = math.ceil(round(SETTLE_TAUS * FILTER_TAU * DRIVE_HZ, 6))
 RN_WINDOW_CYCLES = 8
 RAMP_CYCLES = 2
+# Against 400 ps, a 1 ns step moved Rn by 1.6 ohm at most at typical and took half the CPU time.
+RN_STEP = 1e-9
 
 CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4")
 
@@ -304,8 +315,9 @@ xdiv vddc 0 enable ring_out clk clk_b divider
 xdrv vddc 0 enable clk xout inj_driver
 cw_clk clk 0 5f
 ramp_on vdda amp_on 1k
-xbias vdda 0 amp_on amp_on amp_src xo_bias
+xbias vdda 0 amp_on amp_on amp_src alc_bias xo_bias
 xamp vdda 0 amp_src xin xout amp_on enable xo_amp
+xalc vdda 0 amp_on enable xin xout alc_bias amp_src xo_alc
 xq xin xout crystal
 """
 
@@ -345,8 +357,9 @@ ren_{copy} en_src en_{copy} 1k
 xen_{copy} en_{copy} 0 0 vddc vddc drive_en_{copy} sky130_fd_sc_hd__buf_2
 xdrv_{copy} vddc 0 drive_en_{copy} in_{copy} xout_{copy} inj_driver
 ramp_{copy} vdda amp_on_{copy} 1k
-xbias_{copy} vdda 0 amp_on_{copy} amp_on_{copy} src_{copy} xo_bias
+xbias_{copy} vdda 0 amp_on_{copy} amp_on_{copy} src_{copy} alc_bias_{copy} xo_bias
 xamp_{copy} vdda 0 src_{copy} xin_{copy} xout_{copy} amp_on_{copy} drive_en_{copy} xo_amp
+xalc_{copy} vdda 0 amp_on_{copy} drive_en_{copy} xin_{copy} xout_{copy} alc_bias_{copy} src_{copy} xo_alc
 c0_{copy} xin_{copy} xout_{copy} 2p""")
         if phase is not None:
             # pushed into xin, so the voltage moves by +Z I
@@ -368,19 +381,20 @@ def injected_phasors():
 
 
 def rn_schedule():
-    """Envelope points of the stepped arm current (unit amplitude scale) and each amplitude's window.
+    """Envelope points of the stepped arm current and each amplitude's window.
 
-    Each amplitude is held for its own dwell and reached by a linear ramp over one whole cycle,
-    so the drive leaves no net charge at any step."""
+    Each amplitude is reached by a linear ramp over whole cycles, so the drive leaves no net
+    charge at any step, then held RN_SETTLE_CYCLES before its window."""
     points = [(0.0, 0.0)]
     windows = []
     time = 0.0
     for index, amplitude in enumerate(AMPLITUDES):
-        ramp = (RAMP_CYCLES if index == 0 else 1) * PERIOD
-        points.append((time + ramp, amplitude))
-        time += RN_DWELL_CYCLES * PERIOD
+        time += (RAMP_CYCLES if index == 0 else 1) * PERIOD
         points.append((time, amplitude))
-        windows.append((time - RN_WINDOW_CYCLES * PERIOD, time))
+        start = time + RN_SETTLE_CYCLES * PERIOD
+        time = start + RN_WINDOW_CYCLES * PERIOD
+        points.append((time, amplitude))
+        windows.append((start, time))
     return points, windows
 
 
@@ -395,8 +409,9 @@ def rn_deck(vdd, temp):
              "vdda vdda 0 {vdd}", "vss vss 0 0", f"venv envelope 0 pwl({text})"]
     for name, level in (("boost", "vdda"), ("steady", "vss")):
         lines.append(f"""
-xbias_{name} vdda vss en_{name} boost_{name} src_{name} xo_bias
+xbias_{name} vdda vss en_{name} boost_{name} src_{name} alc_bias_{name} xo_bias
 xamp_{name} vdda vss src_{name} xin_{name} xout_{name} en_{name} hold_{name} xo_amp
+xalc_{name} vdda vss en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} src_{name} xo_alc
 ren_{name} vdda en_{name} 1k
 rboost_{name} {level} boost_{name} 1k
 rhold_{name} vss hold_{name} 1k
@@ -422,8 +437,9 @@ def noise_deck(vdd, temp):
     for name, level in (("steady", "vss_steady"), ("boost", "vdda")):
         lines.append(f"""
 vss_{name} vss_{name} 0 0
-xbias_{name} vdda vss_{name} en_{name} boost_{name} src_{name} xo_bias
+xbias_{name} vdda vss_{name} en_{name} boost_{name} src_{name} alc_bias_{name} xo_bias
 xamp_{name} vdda vss_{name} src_{name} xin_{name} xout_{name} en_{name} hold_{name} xo_amp
+xalc_{name} vdda vss_{name} en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} src_{name} xo_alc
 ren_{name} vdda en_{name} 1k
 rboost_{name} {level} boost_{name} 1k
 rhold_{name} vss_{name} hold_{name} 1k
@@ -551,26 +567,40 @@ def number_text(text):
         return math.nan
 
 
-def measure(folder: Path) -> Blocks:
-    """Every block figure of the model at the corner of the current signoff run, run in folder."""
+def run_beside_ring(folder, others):
+    """The ring sweep, the long run, with others(vdd, temp, folder) beside it, in folder.
+
+    Returns the corner, the ring's frequencies and what others returned."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run = corner()
     vdd, temp = run["vdd"], run["temp"]
     kit_cells(CELLS, folder)
-
-    # The ring sweep is the long run, so the others go beside it, one at a time.
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring = pool.submit(ring_sweep, vdd, temp, folder)
-        others = pool.submit(lambda: (driver_source(vdd, temp, folder),
-                                      amplifier_rn(vdd, temp, folder),
-                                      amplifier_noise(vdd, temp, folder)))
-        ring_hz = ring.result()
-        (v1, k, impedance), ((rn_boost, x_boost), (rn_steady, x_steady)), (noise_boost, noise_steady) = others.result()
+        rest = pool.submit(others, vdd, temp, folder)
+        return run, ring.result(), rest.result()
 
-    return Blocks(corner=run["name"], temp=temp, ring_hz=ring_hz, v1=v1, k=k, rd=impedance.real, x_drive=impedance.imag,
-                  amplitudes=np.array(AMPLITUDES), rn_boost=rn_boost, x_boost=x_boost,
+
+def measure(folder: Path) -> Blocks:
+    """Every block figure of the model at the corner of the current signoff run, run in folder."""
+    # the other runs go beside the ring sweep one at a time
+    run, ring_hz, others = run_beside_ring(folder, lambda vdd, temp, where: (
+        driver_source(vdd, temp, where), amplifier_rn(vdd, temp, where), amplifier_noise(vdd, temp, where)))
+    (v1, k, impedance), ((rn_boost, x_boost), (rn_steady, x_steady)), (noise_boost, noise_steady) = others
+    return Blocks(corner=run["name"], temp=run["temp"], ring_hz=ring_hz, v1=v1, k=k, rd=impedance.real,
+                  x_drive=impedance.imag, amplitudes=np.array(AMPLITUDES), rn_boost=rn_boost, x_boost=x_boost,
                   rn_steady=rn_steady, x_steady=x_steady, noise_boost=noise_boost, noise_steady=noise_steady)
+
+
+def measure_chirp(folder: Path):
+    """The ring sweep and the driver alone, run in folder: what the chirp's part of the model takes.
+
+    The system bench compares the model with the whole circuit at the chirp's end only, so it
+    leaves out the amplifier's Rn grid and noise runs. Returns ring_hz and the drive as the
+    model's Source."""
+    _, ring_hz, (v1, k, impedance) = run_beside_ring(folder, driver_source)
+    return ring_hz, Source(v1, k, impedance.real, impedance.imag)
 
 
 def measure_in_run(run_folder):
@@ -584,7 +614,6 @@ def measure_in_run(run_folder):
 
 def summary(blocks, rm):
     """Figures for the bench's printout."""
-    amplitudes = blocks.amplitudes
     figures = {
         "ring_top_mhz": blocks.ring_hz[0] / 1e6,
         "ring_bottom_mhz": blocks.ring_hz[-1] / 1e6,
@@ -598,16 +627,8 @@ def summary(blocks, rm):
         "noise_steady_nv": math.sqrt(blocks.noise_steady) * 1e9,
     }
     for name in ("boost", "steady"):
-        rn = getattr(blocks, f"rn_{name}")
-        below = np.nonzero(rn < rm)[0]
-        if below.size == 0 or below[0] == 0:
-            raise BenchError(f"Rn at {name} bias does not fall through Rm = {rm} ohm on the grid "
-                             f"({rn[0]:.1f} to {rn[-1]:.1f} ohm)")
-        index = below[0]
-        # Rn against log amplitude, between the two points around Rm
-        share = (rn[index - 1] - rm) / (rn[index - 1] - rn[index])
-        low, high = math.log(amplitudes[index - 1]), math.log(amplitudes[index])
-        figures[f"steady_{name}_ma"] = math.exp(low + share * (high - low)) * 1e3
+        amplifier = Amplifier(blocks.amplitudes, getattr(blocks, f"rn_{name}"), name)
+        figures[f"steady_{name}_ma"] = amplifier.steady_amplitude(rm) * 1e3
     return figures
 
 
@@ -623,8 +644,7 @@ def main():
     except BenchError as error:
         print(f"blocks: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

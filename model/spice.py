@@ -19,6 +19,12 @@ class BenchError(Exception):
 
 # corner of the run
 
+def print_figures(figures, digits=6):
+    """A bench's figures as signoff reads them, one 'name = value' line each."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")
+
+
 def corner():
     """Header, netlist, supply and temperature of the current signoff run."""
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")

@@ -9,10 +9,12 @@ from model.spice import CRYSTAL, BenchError, crystal_values
 
 BOLTZMANN = 1.380649e-23
 
-# Datasheet constants. The boost time is the slowest corner's time to 90% with boost held,
-# plus 10% for the host's timer (design notes, "Boost time"). The cycles setting is the one
-# with the shortest start-up at typical in the cycles sweep (make cycles).
-BOOST_TIME = 335e-6
+# Datasheet constants. The boost time is the release of the amp_loop bench, where every corner
+# has settled at its regulated level with boost held; it leaves at least 10% for the host's
+# timer over the slowest corner's time to 90% with boost held (design notes, "Boost time").
+# The cycles setting is the one with the shortest start-up at typical in the cycles sweep
+# (make cycles).
+BOOST_TIME = 160e-6
 RECOMMENDED_CYCLES = 1
 SHORT_CYCLES = 1
 
@@ -83,13 +85,21 @@ class Amplifier:
         return float(self.rn[0])
 
     def steady_amplitude(self, rm):
-        """Amplitude where Rn first falls to Rm."""
+        """Amplitude where Rn falls to Rm.
+
+        Rn must cross Rm exactly once on the grid. A point that comes back above Rm after the
+        crossing, or one that dips below it early, is taken as a broken block run, since the
+        steady amplitude would then hang on a single point."""
         if self.rn[0] <= rm:
             raise ModelError(f"{self.name}: Rn is {self.rn[0]:.1f} ohm at small signal, not above Rm = {rm} ohm")
         below = np.nonzero(self.rn <= rm)[0]
         if below.size == 0:
             raise ModelError(f"{self.name}: Rn stays above Rm = {rm} ohm up to {self.amplitudes[-1]:.3g} A")
         high = below[0]
+        back = np.nonzero(self.rn[high:] > rm)[0]
+        if back.size:
+            raise ModelError(f"{self.name}: Rn falls to Rm = {rm} ohm at {self.amplitudes[high]:.3g} A "
+                             f"and rises above it again at {self.amplitudes[high + back[0]]:.3g} A")
         low = high - 1
         share = (self.rn[low] - rm) / (self.rn[low] - self.rn[high])
         return float(math.exp(self.log_amplitudes[low] + share * (self.log_amplitudes[high] - self.log_amplitudes[low])))
@@ -220,25 +230,31 @@ def growth_time(amplitude, crystal, boost, steady_amplitude):
     return 2 * crystal.lm / (boost.small_signal - crystal.rm) * math.log(STEADY_SHARE * steady_amplitude / amplitude)
 
 
+def extend(times, amplitudes, level, crystal, amplifier, limit):
+    """Growth under one amplifier, HOLD_CHECK at a time, until |a| ends at level or above or the time reaches limit."""
+    while amplitudes[-1] < level and times[-1] < limit:
+        more_times, more = grow(amplitudes[-1], times[-1], times[-1] + HOLD_CHECK, crystal, amplifier, amplifier, 0.0)
+        times = np.concatenate([times, more_times[1:]])
+        amplitudes = np.concatenate([amplitudes, more[1:]])
+    return times, amplitudes
+
+
 def finish(start_amplitude, growth_start, crystal, boost, steady, boost_until, chirp_times=(), chirp_amplitudes=()):
     target = steady.steady_amplitude(crystal.rm)
     level = STEADY_SHARE * target
+    limit = growth_start + RUN_LIMIT
+    # Growth under one amplifier is one autonomous equation in |a|, so it moves monotonically
+    # towards that amplifier's steady amplitude. Once above 90% there it stays, and below it,
+    # the run goes on until it gets back.
     if math.isinf(boost_until):
         # boost held until the run's own 90%: find it, then drop boost there
-        times, amplitudes = grow(start_amplitude, growth_start, growth_start + RUN_LIMIT, crystal, boost, boost, math.inf)
-        above = np.nonzero(amplitudes >= level)[0]
-        if above.size == 0:
+        times, amplitudes = extend(np.array([growth_start]), np.array([start_amplitude]), level, crystal, boost, limit)
+        if amplitudes[-1] < level:
             raise ModelError(f"no 90% within {RUN_LIMIT * 1e6:.0f} us with boost held")
-        boost_until = float(times[above[0]])
-    # After the release the growth is one autonomous equation in |a|, so it moves monotonically
-    # towards the steady amplitude. Once above 90% there it stays, and below it, the run goes
-    # on until it gets back.
+        boost_until = float(times[np.nonzero(amplitudes >= level)[0][0]])
     stop = max(boost_until, growth_start) + HOLD_CHECK
     times, amplitudes = grow(start_amplitude, growth_start, stop, crystal, boost, steady, boost_until)
-    while amplitudes[-1] < level and times[-1] < growth_start + RUN_LIMIT:
-        more_times, more = grow(amplitudes[-1], times[-1], times[-1] + HOLD_CHECK, crystal, steady, steady, 0.0)
-        times = np.concatenate([times, more_times[1:]])
-        amplitudes = np.concatenate([amplitudes, more[1:]])
+    times, amplitudes = extend(times, amplitudes, level, crystal, steady, limit)
     time = settle_time(times, amplitudes, level)
     growth = growth_time(start_amplitude, crystal, boost, target)
     return StartUp(time, target, start_amplitude, growth_start, growth, time - growth_start - growth,

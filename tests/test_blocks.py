@@ -113,18 +113,34 @@ def test_bit_sources_step_the_code():
     assert "xbit3 bit3_in 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2" in lines.values()
 
 
-def test_rn_schedule_windows_end_each_dwell():
+def test_rn_schedule_holds_each_amplitude_five_filter_constants():
     points, windows = blocks.rn_schedule()
     period = 1 / F
+    # five times the 1 us filter time constant at 24 MHz
+    assert blocks.RN_SETTLE_CYCLES == 120
     assert len(windows) == len(blocks.AMPLITUDES)
     assert points[0] == (0.0, 0.0)
-    for index, (start, end) in enumerate(windows):
-        assert end == pytest.approx((index + 1) * blocks.RN_DWELL_CYCLES * period)
-        assert end - start == pytest.approx(blocks.RN_WINDOW_CYCLES * period)
-    # the envelope holds each amplitude over its window
     times, values = zip(*points)
-    for amplitude, (start, end) in zip(blocks.AMPLITUDES, windows):
-        assert np.interp([start, end], times, values) == pytest.approx([amplitude, amplitude])
+    for index, (amplitude, (start, end)) in enumerate(zip(blocks.AMPLITUDES, windows)):
+        assert end - start == pytest.approx(blocks.RN_WINDOW_CYCLES * period)
+        # reached at a whole cycle, then held unchanged through the settle and the window
+        reached = times[2 * index + 1]
+        assert values[2 * index + 1] == amplitude
+        assert reached / period == pytest.approx(round(reached / period), abs=1e-9)
+        # five times 1 us, the bound of xo_alc's filter time constant
+        assert start - reached >= 5 * 1.0e-6 * (1 - 1e-9)
+        assert np.interp(np.linspace(reached, end, 50), times, values) == pytest.approx(np.full(50, amplitude))
+        # each step starts from the one below
+        if index:
+            assert times[2 * index] == windows[index - 1][1]
+
+
+def test_grid_resolves_the_knee_between_0_1_and_1_ma():
+    amplitudes = np.array(blocks.AMPLITUDES)
+    inside = amplitudes[(amplitudes >= 1e-4 * (1 - 1e-9)) & (amplitudes <= 1e-3 * (1 + 1e-9))]
+    assert inside.size >= 21
+    assert np.max(np.diff(np.log10(inside))) <= 1 / 20 + 1e-9
+    assert amplitudes[0] == 5e-6 and amplitudes[-1] > 2e-3
 
 
 def test_a_ramp_over_whole_cycles_leaves_no_charge():
@@ -197,7 +213,7 @@ def test_arm_curves_of_a_known_amplifier():
     # Rn = 800 ohm falling as 1/(1 + (a/1 mA)^2) and a capacitive -1000 ohm. The arm current
     # leaves xin, so across xin-xout the amplifier shows -Z: Rn + 1000j.
     points, windows = blocks.rn_schedule()
-    time = np.linspace(0, windows[-1][1], len(blocks.AMPLITUDES) * blocks.RN_DWELL_CYCLES * 200 + 1)
+    time = np.linspace(0, windows[-1][1], round(windows[-1][1] * F) * 200 + 1)
     amplitude = np.interp(time, *zip(*points))
     rn = 800 / (1 + (amplitude / 1e-3) ** 2)
     phase = 2 * math.pi * F * time
@@ -233,6 +249,28 @@ def test_noise_densities_refuse_a_bad_printout(old, new, message):
         blocks.noise_densities(text.replace(old, new))
 
 
+@pytest.mark.parametrize("deck, copies", [
+    (lambda: blocks.rn_deck(1.8, 27), ("boost", "steady")),
+    (lambda: blocks.noise_deck(1.8, 27), ("boost", "steady")),
+    (lambda: blocks.driver_deck(1.8, 27), ("open", "in", "quad")),
+    (lambda: blocks.chirp_core(1.8), ("",)),
+])
+def test_amplifier_decks_hold_the_regulator(monkeypatch, deck, copies):
+    # xo_alc sits on xin and xout beside every amplifier, fed by xo_bias's alc_bias and on the same en and hold
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    lines = {line.split()[0]: line.split()[1:] for line in deck().splitlines() if line.startswith("x")}
+    for copy in copies:
+        suffix = f"_{copy}" if copy else ""
+        bias, amp, alc = lines[f"xbias{suffix}"], lines[f"xamp{suffix}"], lines[f"xalc{suffix}"]
+        assert (bias[-1], amp[-1], alc[-1]) == ("xo_bias", "xo_amp", "xo_alc")
+        assert len(bias) == 7 and len(alc) == 9
+        vdda, vss, en, hold, xin, xout, alc_bias, amp_src = alc[:8]
+        assert (vdda, vss) == tuple(bias[:2]) == tuple(amp[:2])
+        assert (en, hold) == (amp[5], amp[6]) and en == bias[2]
+        assert (xin, xout) == (amp[3], amp[4]) and amp_src == amp[2] == bias[4] and alc_bias == bias[5]
+
+
 def test_noise_deck_does_not_select_klu(monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
@@ -243,12 +281,12 @@ def test_noise_deck_does_not_select_klu(monkeypatch):
 
 def test_summary_finds_the_steady_amplitude_between_grid_points():
     item = example()
-    # linear in log amplitude, so 60 ohm falls at exactly 10^0.4 mA at boost and 10^0.2 mA at steady
-    item.rn_boost = 100 - 100 * np.log10(item.amplitudes / 1e-3)
-    item.rn_steady = 80 - 100 * np.log10(item.amplitudes / 1e-3)
+    # linear in log amplitude, so 60 ohm falls at exactly 10^-0.325 mA at boost and 10^-0.525 mA at steady
+    item.rn_boost = 27.5 - 100 * np.log10(item.amplitudes / 1e-3)
+    item.rn_steady = 7.5 - 100 * np.log10(item.amplitudes / 1e-3)
     figures = blocks.summary(item, 60.0)
-    assert figures["steady_boost_ma"] == pytest.approx(10 ** 0.4, rel=1e-9)
-    assert figures["steady_steady_ma"] == pytest.approx(10 ** 0.2, rel=1e-9)
+    assert figures["steady_boost_ma"] == pytest.approx(10 ** -0.325, rel=1e-9)
+    assert figures["steady_steady_ma"] == pytest.approx(10 ** -0.525, rel=1e-9)
     assert figures["ring_top_mhz"] == pytest.approx(40.0)
     assert figures["ring_bottom_mhz"] == pytest.approx(13.6)
     assert figures["noise_boost_nv"] == pytest.approx(math.sqrt(2.3e-17) * 1e9)
@@ -288,7 +326,7 @@ def broken(tmp_path, change):
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.pop("rd"), "missing rd"),
     (lambda data: data.update(ring_hz=data["ring_hz"][:63]), "63 values, not 64"),
-    (lambda data: data.update(x_boost=data["x_boost"][:-1]), "x_boost has 15 values"),
+    (lambda data: data.update(x_boost=data["x_boost"][:-1]), f"x_boost has {len(blocks.AMPLITUDES) - 1} values"),
     (lambda data: data.update(v1=-1.14), "v1 is -1.14, not positive"),
     (lambda data: data.update(rd=0.0), "rd is 0.0, not positive"),
     (lambda data: data.update(noise_boost=float("nan")), "noise_boost"),

@@ -54,15 +54,6 @@ def test_secant_in_both_orders():
         frequency.secant((1e-3, 60.0), (2e-3, 60.0), 60.0)
 
 
-def test_parallel_point_keeps_the_grid_slope():
-    first, second = (1e-3, power_law(1e-3)), (2e-3, power_law(2e-3))
-    # a curve 10% above the grid's power law meets 60 ohm at sqrt(1.1) times the amplitude
-    here = (1.2e-3, 1.1 * power_law(1.2e-3))
-    beside = frequency.parallel_point(here, first, second)
-    assert frequency.secant(here, beside, 60.0) == pytest.approx(STEADY * math.sqrt(1.1), rel=1e-9)
-    assert frequency.parallel_point((1e-3, -5.0), (1e-3, 100.0), (2e-3, 20.0)) == pytest.approx((2e-3, -85.0))
-
-
 # period
 
 def test_frequency_of_a_sine_with_offset():
@@ -129,3 +120,11 @@ def test_crystal_start_holds_cm_at_the_mean_arm_voltage():
     assert ".ic v(xxtal.m2)=0.54" in lines
     assert "iinit xxtal.m1 xin pwl(0 0.0013 1p 0)" in lines
     assert not any("time" in line for line in lines)
+
+
+def test_inside_keeps_a_step_within_the_bracket():
+    assert frequency.inside(0.45e-3, 0.4e-3, 0.5e-3) == pytest.approx(0.45e-3)
+    # a secant step past either end, or at an end, becomes the geometric middle
+    assert frequency.inside(0.6e-3, 0.4e-3, 0.5e-3) == pytest.approx(math.sqrt(0.4e-3 * 0.5e-3))
+    assert frequency.inside(0.4e-3, 0.4e-3, 0.5e-3) == pytest.approx(math.sqrt(0.4e-3 * 0.5e-3))
+    assert frequency.inside(-1e-3, 0.4e-3, 0.5e-3) == pytest.approx(math.sqrt(0.4e-3 * 0.5e-3))

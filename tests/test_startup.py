@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import startup
+from model import blocks, startup
 from model.spice import BenchError
 from model.startup import Amplifier, Crystal, ModelError, Source
 
@@ -184,6 +184,87 @@ def test_injected_run_holds_ninety_percent_after_the_boost_release():
     assert early.time > 1.2 * held.time
     assert held.growth_start == pytest.approx(held_chirp.end)
     assert held.growth + held.compression == pytest.approx(held.time - held_chirp.end)
+
+
+# regulator's knee
+
+# The model's grid before the regulator, 1.585 a point, which a sharp knee falls inside.
+COARSE_GRID = tuple(5e-6 * 10 ** (index / 5) for index in range(16))
+FLAT_RN = 850.0
+START = 20e-6
+# knees placed across one whole step of the coarse grid
+KNEES = 0.3e-3 * 10 ** (np.arange(12) / 60)
+
+
+def knee_rn(amplitudes, knee, width):
+    """Rn flat up to the knee, then falling linearly in log amplitude to meet Rm at knee exp(width),
+    down to a floor as far below Rm as the flat part is above it."""
+    above = np.maximum(np.log(np.asarray(amplitudes) / knee), 0)
+    return np.maximum(FLAT_RN - (FLAT_RN - CRYSTAL.rm) * above / width, 2 * CRYSTAL.rm - FLAT_RN)
+
+
+def knee_time(knee, width):
+    """Closed-form time from START to 90% of the steady amplitude knee exp(width).
+
+    Below the knee d ln|a|/dt is the constant r = (Rn - Rm) / 2 Lm. Above it the rate falls
+    linearly to zero at the steady amplitude, r (1 - x / width) with x = ln(|a| / knee)."""
+    rate = (FLAT_RN - CRYSTAL.rm) / (2 * CRYSTAL.lm)
+    last = math.log(startup.STEADY_SHARE) + width
+    if last <= 0:
+        return math.log(knee * math.exp(last) / START) / rate
+    return math.log(knee / START) / rate + width / rate * math.log(width / (width - last))
+
+
+def knee_errors(grid, width):
+    """Relative errors of the steady amplitude and of the time to 90%, and the error of the
+    compression against the time, for each knee of KNEES."""
+    errors = []
+    for knee in KNEES:
+        amplifier = Amplifier(grid, knee_rn(grid, knee, width), "knee")
+        run = startup.finish(START, 0.0, CRYSTAL, amplifier, amplifier, math.inf)
+        steady = knee * math.exp(width)
+        time = knee_time(knee, width)
+        compression = time - 2 * CRYSTAL.lm / (FLAT_RN - CRYSTAL.rm) * math.log(startup.STEADY_SHARE * steady / START)
+        errors.append((run.steady / steady - 1, run.time / time - 1, (run.compression - compression) / time))
+    return np.abs(np.array(errors))
+
+
+@pytest.mark.parametrize("width", [math.log(1.1), math.log(1.3)])
+def test_grid_puts_a_sharp_knee_within_one_percent(width):
+    # Rm 10% above the knee leaves 90% below it, and 30% above leaves part of the growth on the slope.
+    steady, time, compression = knee_errors(blocks.AMPLITUDES, width).max(axis=0)
+    assert steady < 0.01
+    assert time < 0.01
+    assert compression < 0.01
+
+
+@pytest.mark.parametrize("width", [math.log(1.1), math.log(1.3)])
+def test_coarse_grid_misses_a_sharp_knee(width):
+    steady, time, _ = knee_errors(COARSE_GRID, width).max(axis=0)
+    assert steady > 0.02
+    assert time > 0.02
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rn: rn.__setitem__(5, float("nan")), "finite"),
+    # a point below Rm on the flat part, then the real knee
+    (lambda rn: rn.__setitem__(8, 40.0), "rises above it again"),
+    # the curve comes back above Rm past the knee
+    (lambda rn: rn.__setitem__(-1, 200.0), "rises above it again"),
+])
+def test_broken_knee_curve_fails(change, message):
+    rn = knee_rn(blocks.AMPLITUDES, 0.35e-3, math.log(1.1))
+    change(rn)
+    with pytest.raises(ModelError, match=message):
+        amplifier = Amplifier(blocks.AMPLITUDES, rn, "knee")
+        startup.finish(START, 0.0, CRYSTAL, amplifier, amplifier, math.inf)
+
+
+def test_knee_grid_out_of_order_fails():
+    amplitudes = np.array(blocks.AMPLITUDES)
+    amplitudes[[10, 11]] = amplitudes[[11, 10]]
+    with pytest.raises(ModelError, match="must increase"):
+        Amplifier(amplitudes, knee_rn(amplitudes, 0.35e-3, math.log(1.1)), "knee")
 
 
 # growth from noise

@@ -1,6 +1,6 @@
 # naichirp
 
-naichirp is a 24 MHz crystal oscillator IP on SKY130 for the BLE radio of an industrial sensor chip, built on the 1.8 V devices for 1.62 to 1.98 V and -40 to 125 C. Its main figure is start-up time. A plain Pierce stage cannot raise its negative resistance past the ceiling set by the crystal's 2 pF shunt, so growth from noise takes hundreds of microseconds. We kick the crystal first: an untrimmed ring oscillator with a binary MIM bank sweeps a chirp down through the crystal's resonance, a three-state driver injects it on XOUT, and a SystemVerilog state machine steps the bank and then powers the ring down. A constant-gm biased Pierce stage, boosted during start-up, grows the oscillation from there. Nothing is trimmed per part.
+naichirp is a 24 MHz crystal oscillator IP on SKY130 for the BLE radio of an industrial sensor chip, built on the 1.8 V devices for 1.62 to 1.98 V and -40 to 125 C. Its main figure is start-up time. A plain Pierce stage cannot raise its negative resistance past the ceiling set by the crystal's 2 pF shunt, so growth from noise takes hundreds of microseconds. We kick the crystal first: an untrimmed ring oscillator with a binary MIM bank sweeps a chirp down through the crystal's resonance, a three-state driver injects it on XOUT, and a SystemVerilog state machine steps the bank and then powers the ring down. A constant-gm biased Pierce stage, boosted during start-up, grows the oscillation from there, and an amplitude regulator holds it near 0.43 mA of motional current, below the pair's compression. Nothing is trimmed per part.
 
 ```
               vdda                                    vddc                                   vddd
@@ -8,37 +8,42 @@ naichirp is a 24 MHz crystal oscillator IP on SKY130 for the BLE radio of an ind
  en, boost --> xo_bias --amp_src--> xo_amp             ring_osc <== n1..n5 ==> cap_bank <== code[5:0]
  rst_n ---'      (constant gm,     (Pierce pair,         |  (poly R into          (6-bit MIM)     |
                   boost fingers)    2 x 12 pF MIM,       |   each bank node)                      |
-                                    feedback switch)     v                                        |
-                                     |        |        divider (/2, 50%) --clk--> chirp_fsm (d_cosim, Icarus)
-                                    xin      xout           |                        |  |  |
-                                     |        |<------- inj_driver <---drive_en------'  |  '--> done
-                                     '-[XTAL]-'                                ring_en--'
+                   |       ^        feedback switch)     v                                        |
+               alc_bias    |         |        |        divider (/2, 50%) --clk--> chirp_fsm (d_cosim, Icarus)
+                   v       |        xin      xout           |                        |  |  |
+                  xo_alc --'  <------|--------|             |                        |  |  '--> done
+                  (amplitude         |        |<------- inj_driver <---drive_en------'  |
+                   regulator,        '-[XTAL]-'                                ring_en--'
+                   held while drive_en is high)
 ```
 
 The crystal is off chip. In the benches it is a model with Lm 11 mH, Cm 4 fF, Rm 60 ohm and C0 2 pF (series resonance 23.9935 MHz).
 
 ## Results
 
-Every figure below comes from the CI run of commit 7163667 (`.ci/run` on a clean clone, 2026-12-23), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier and reference are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
+Every figure below comes from the CI run of commit 9f3c58a (`.ci/run` on a clean clone, 2026-12-24), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
-| chirp_top, divided ring at code 0 | at least 28 MHz | 40.50 | 29.13 (slow_hot), 28.96 under mismatch | extracted core |
-| chirp_bottom, divided ring at code 63 | at most 20 MHz | 13.60 | 19.49 (fast_cold), 19.61 under mismatch | extracted core |
-| negative_resistance, steady bias | at least 400 ohm | 586 | 456 (slow_hot) | schematic |
-| frequency_shift over V and T | at most 20 ppm | 3.80 | 8.01 (fast_hot) | schematic |
-| steady_power | at most 400 uW | 249 | typical only | schematic |
-| powerdown_leakage | at most 1 uA | | 0.054 (fast_hot only) | extracted core |
-| speedup, start-up without injection over with it | at least 2 | 2.11 | 2.0005 (fast_hot) | model |
-| speedup_stretch | at least 3 (stretch) | 2.11 | 2.0005 (fast_hot), **not met** | model |
-| Start-up time, cycles = 1, boost released at 335 us | spread within 25% of typical | 236.5 us | 302.6 us (fast_hot), **1.28 of typical, missed**; low side 0.96 (slow_cold) | model |
+| chirp_top, divided ring at code 0 | at least 28 MHz | 40.70 | 29.14 (slow_hot), 28.96 under mismatch | extracted core |
+| chirp_bottom, divided ring at code 63 | at most 20 MHz | 13.60 | 19.55 (fast_cold), 19.62 under mismatch | extracted core |
+| negative_resistance, steady bias | at least 400 ohm | 576 | 449 (slow_hot) | schematic |
+| frequency_shift over V and T | at most 20 ppm | 3.05 | 7.65 (fast_hot) | schematic |
+| steady_power, regulated amplitude | at most 400 uW | 305 | typical only | schematic |
+| powerdown_leakage | at most 1 uA | | 0.055 (fast_hot only) | extracted core |
+| amplitude_stability, overshoot over the regulated level | at most 20% | 10.8 | 15.9 (slow_hot) | schematic |
+| steady_amplitude_low and _high (project's own), regulated level | 0.315 to 0.525 mA | 0.430 | 0.379 (slow_hot), 0.453 (fast_cold) | schematic |
+| speedup, start-up without injection over with it | at least 2 | 3.73 | 3.38 (slow_cold) | model |
+| speedup_stretch | at least 3 (stretch) | 3.73 | 3.38 (slow_cold), met | model |
+| Start-up time, cycles = 1, boost released at 160 us | spread within 25% of typical | 93.5 us | 112.4 us (fast_hot), 1.202 of typical; low side 1.000 (fast_cold) | model |
 | model_agreement, crystal current at the chirp's end | at most 20% | 7.5 | 7.5 (typical) | model against whole circuit |
-| function, crystal current at the chirp's end, N = 4 | at least 10 uA | 22.53 | 18.87 (slow_cold) | whole circuit, extracted core |
-| handover_growth (project's own) | at least 12% | 19.2 | 14.1 (fast_hot) | whole circuit, extracted core |
+| function, crystal current at the chirp's end, N = 4 | at least 10 uA | 22.48 | 18.77 (slow_cold) | whole circuit, extracted core |
+| handover_growth (project's own) | at least 12% | 19.8 | 14.2 (fast_hot) | whole circuit, extracted core |
+| restart_off_time, from 0.525 mA to 2 uA | at most 400 us | 274 | 291 (slow_hot) | schematic |
 | chirp_step (project's own) | at most 3% | 2.08 | **3.16 (slow_hot), missed** | extracted core |
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | | 1.58 ns, 0.092 ns, 0 | stock OpenROAD flow, slow and fast Liberty, 5% derate |
 
-The rest of the figures, the operating states, the boost time, the minimum off time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). Two rows are missed and stand in signoff/pending with three recorded attempts each (doc/design_notes.md). The start-up spread misses at fast_hot, because there the last part of the growth, where the amplifier compresses near its swing limit, takes 185 us against 116 us at typical. chirp_step misses at the slow corners by 0.16%. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each), and the three planted faults of naichirp.toml are caught, the ring resistor slip among them by speedup (1.26 at fast_hot).
+The whole start-up on transistors at typical (`make transistor_startup`, outside CI) reaches 90% at 95.5 us, against 93.5 us in the model. The rest of the figures, the operating states, the boost time, the start-up energy, the minimum off time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). One row is missed and stands in signoff/pending with three recorded attempts (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%. signoff/pending also lists the regulator's sense, which reads xin's voltage and not the coupling capacitor's current that its plan asks for. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each), and four of the five planted faults of naichirp.toml are caught. The fifth, a regulator whose threshold device is the wrong flavour, leaves the bench with no figure, which signoff does not count as caught, and it stands in signoff/pending as a listed miss.
 
 ![Start-up with and without injection](doc/startup_corners.png)
 
@@ -54,19 +59,19 @@ The tests build the state machine, the drawn core (build/gds) and its extracted 
 
     make test
 
-Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1589 s (26.5 minutes) of wall time on 8 cores and 142 CPU minutes (user and system time of all its processes, read with /usr/bin/time), while an hour-long transistor run of its own shared the machine. The five system runs (whole circuit plus the model's block simulations, about 13 CPU minutes each) set the wall time. Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), which halved the CPU time of a run against ngspice's default of two, and the merged fingers more than halved it again (design notes).
+Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1931 s (32.2 minutes) of wall time on 8 cores and 178 CPU minutes (user and system time of all its processes, read with /usr/bin/time -v), with nothing else running on the machine. The CPU budget is about 190 minutes. The largest shares are the five model runs and the five system runs (the ring sweep, about 4 CPU minutes a corner in each, the Rn grid of the model, 83 s a corner, and the whole-circuit run), the frequency bench (about 8 minutes at each of three corners), amp_loop (2.1 minutes a corner) and the planted faults (8.5 minutes of wall time, the two regulator faults rerunning amp_loop at the five corners each). Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
 
-`signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today naichirp.toml ends with SIGNOFF OPEN, because the two rows listed in signoff/pending are missed, and the four drawn cells' configurations end with SIGNOFF PASS.
+`signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today naichirp.toml ends with SIGNOFF OPEN, because the row and the planted case listed in signoff/pending fail (chirp_step, and the fault alc_reference_flavour, which signoff does not count as caught because the bench gives no figure under it), and the four drawn cells' configurations end with SIGNOFF PASS.
 
-Some targets are run by hand, outside CI. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 15 minutes on 3 cores). `make cycles` sweeps the cycles setting through the model at typical (doc/cycles.md), `make restart` runs the restart case, `make model_plots` draws the datasheet's model plots, and `make transistor_startup` runs the whole start-up on transistors at typical against the model (about an hour of CPU). One bench alone at one corner runs as, for example, `signoff sim signoff/naichirp.toml model --corner slow_hot --samples 0 --out build/model_slow_hot`.
+Some targets are run by hand, outside CI. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench, amp_loop among them, at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 20 minutes on 6 cores). `make cycles` sweeps the cycles setting through the model at typical (doc/cycles.md), `make restart` runs the restart case, `make model_plots` draws the datasheet's model plots, and `make transistor_startup` runs the whole start-up on transistors at typical against the model (about 35 minutes on one core). One bench alone at one corner runs as, for example, `signoff sim signoff/naichirp.toml model --corner slow_hot --samples 0 --out build/model_slow_hot`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| design/ | One SPICE subcircuit a block (xo_bias, xo_amp, ring_osc, cap_bank, divider, inj_driver), the state machine's co-simulation wrapper chirp_ctrl, and the top level naichirp.spice |
+| design/ | One SPICE subcircuit a block (xo_bias, xo_amp, xo_alc, ring_osc, cap_bank, divider, inj_driver), the state machine's co-simulation wrapper chirp_ctrl, and the top level naichirp.spice |
 | rtl/ | chirp_fsm.sv and its Icarus testbenches |
-| bench/ | ngspice decks, the crystal model, the command benches (system, model, frequency), the crossing table's generator and the plot scripts |
+| bench/ | ngspice decks, the crystal model, the command benches (system, model, frequency), the amplitude loop's post step (amp_loop.py), the crossing table's generator and the plot scripts |
 | layout/ | chirp_core.py, which draws ring_osc, cap_bank, divider and inj_driver with klayout.db, merge_fingers.py, which merges the extracted netlists' parallel fingers, and plot_core.py for the picture |
 | model/ | The start-up model (startup.py), its block simulations (blocks.py) and the shared ngspice and measurement code (spice.py) |
 | flow/ | The stock OpenROAD flow of chirp_fsm (config.mk, SDC) and its timing script |

@@ -1,6 +1,6 @@
 # naichirp datasheet
 
-naichirp is a 24 MHz Pierce crystal oscillator for SKY130 that starts the crystal with a chirp before its amplifier takes over. An untrimmed ring oscillator sweeps down through the crystal's resonance and a three-state driver puts the sweep on xout, and a Pierce stage at a boosted bias then grows the oscillation from the injected current. It runs from 1.62 to 1.98 V over -40 to 125 C on the 1.8 V devices, with the 6 pF load on chip and no per-part trim.
+naichirp is a 24 MHz Pierce crystal oscillator for SKY130 that starts the crystal with a chirp before its amplifier takes over. An untrimmed ring oscillator sweeps down through the crystal's resonance and a three-state driver puts the sweep on xout, and a Pierce stage at a boosted bias then grows the oscillation from the injected current. An amplitude regulator holds the motional current near 0.43 mA, below the pair's compression. It runs from 1.62 to 1.98 V over -40 to 125 C on the 1.8 V devices, with the 6 pF load on chip and no per-part trim.
 
 ## Pins
 
@@ -13,7 +13,7 @@ naichirp is a 24 MHz Pierce crystal oscillator for SKY130 that starts the crysta
 | xin, xout | analog | Crystal terminals. xout is also the injection node |
 | rst_n | input | Power-on reset from the chip, active low |
 | en | input | Start-up begins on its rising edge. Low powers everything down |
-| boost | input | High raises the amplifier bias to its start-up level. Asserted with en and released 335 us later |
+| boost | input | High raises the amplifier bias to its start-up level. Asserted with en and released 160 us later |
 | cycles[2:0] | input | Divided-ring cycles per bank code, N = 2 (cycles + 1), so 2 to 16 |
 | done | output | High once the chirp has ended and the ring is off |
 
@@ -23,14 +23,14 @@ The three supplies are tied together on the chip. They are separate pins so that
 
 | State | en | rst_n | boost | done | Chirp core | Amplifier |
 |---|---|---|---|---|---|---|
-| Power-down | low | any | low | low | Off, leakage only, driver in high impedance | Off, damping path across xin and xout |
-| Chirp | high | high | high | low | Ring runs, bank code steps from 0 to 63 with N cycles at each, driver holds xout rail to rail | Boost bias, pair cut off, feedback resistor open, replica holds xin at the pair's trip point |
-| Growth | high | high | high | high | Ring stopped, driver in high impedance | Boost bias, feedback resistor closed, motional current grows from the injected amplitude |
-| Steady | high | high | low | high | Off | Steady bias, amplitude settles where the large-signal Rn equals Rm |
+| Power-down | low | any | low | low | Off, leakage only, driver in high impedance | Off, regulator off, damping path across xin and xout |
+| Chirp | high | high | high | low | Ring runs, bank code steps from 0 to 63 with N cycles at each, driver holds xout rail to rail | Boost bias, pair cut off, feedback resistor open, replica holds xin at the pair's trip point, regulator's filter held at no action |
+| Growth | high | high | high | high | Ring stopped, driver in high impedance | Boost bias, feedback resistor closed, motional current grows from the injected amplitude until the regulator takes the amplifier's current down near its level |
+| Steady | high | high | low | high | Off | Steady bias, the regulator holds the amplitude at its level |
 
 rst_n low with en high holds the power-down state as well. If en falls at any time, every block returns to power-down asynchronously.
 
-A wake at typical runs as follows. en and boost rise together while rst_n is already high. The reference biases the amplifier within half a microsecond, and the ring starts at once. The state machine leaves reset two divided-clock cycles later, holds code 0 (the highest frequency) for N cycles and then steps the code up to 63, so the chirp sweeps down through the crystal's resonance. After code 63 it raises done, which releases the driver, closes the feedback resistor and stops the ring. At typical with the recommended setting this happens about 13 us after en. The amplifier then grows the motional current, which stays above 90% of its steady amplitude from 236 us on. The host lowers boost at 335 us and the amplitude settles at the steady bias. Note that done only marks the end of the chirp. It does not say that the crystal has reached its amplitude.
+A wake at typical runs as follows. en and boost rise together while rst_n is already high. The reference biases the amplifier within half a microsecond, and the ring starts at once. The state machine leaves reset two divided-clock cycles later, holds code 0 (the highest frequency) for N cycles and then steps the code up to 63, so the chirp sweeps down through the crystal's resonance. After code 63 it raises done, which releases the driver, closes the feedback resistor and stops the ring. At typical with the recommended setting this happens about 13 us after en. The amplifier then grows the motional current, which stays above 90% of its steady amplitude from 93 us on. Near 0.47 mA the regulator takes the amplifier's current down, the amplitude peaks about 11% over its level and settles. The host lowers boost at 160 us and the amplitude settles at the regulated 0.43 mA. Note that done only marks the end of the chirp. It does not say that the crystal has reached its amplitude.
 
 ### Start-up time
 
@@ -38,19 +38,23 @@ Start-up time is the time from the rising edge of en until the crystal's motiona
 
 ### Boost time
 
-boost must be released 335 us after en rises, at every corner. The IP has no amplitude detector and the host cannot tell which corner a part sits at, so one fixed time serves all of them. It is the slowest corner's start-up with boost held (fast_hot, 302.6 us in the model) plus 10% for the host's timer, rounded up. At every corner the start-up time with boost released at 335 us is the same as with boost held, so the release never costs start-up. Holding boost longer only raises the drive level, because the amplitude keeps moving towards the boost bias's own steady amplitude (about 1.9 mA at slow_cold).
+boost must be released 160 us after en rises, at every corner. The IP gives the host no amplitude flag, and the host cannot tell which corner a part sits at, so one fixed time serves all of them. The slowest corner reaches 90% at 112.4 us with boost held (fast_hot, model), so 160 us leaves 42% for the host's timer, and it is the release that the amplitude loop bench (amp_loop) runs at every corner, where each has settled at its regulated level before it. The start-up time with boost released at 160 us is the same as with boost held. Holding boost longer costs current (about 551 uA of vdda at typical against 166 uA at the steady bias) and holds the amplitude about 9% above its steady level (0.471 against 0.430 mA at typical, amp_loop).
+
+### Start-up energy
+
+From en to the start-up time the IP draws about 111 nJ at typical: the chirp core's current over the chirp (0.81 mA for 12.6 us on vddc) and vdda at boost over the whole start-up (0.55 mA for 93 us: reference, amplifier and regulator). Over the corners it is 82 nJ (slow_cold, 1.62 V) to 205 nJ (fast_hot, 1.98 V). These are estimates from the figures of the CI run of commit 9f3c58a (system bench for the chirp, amp_rn for the boost currents, model for the times). They take vdda at its boost value until the start-up time, a little over what it draws once the regulator acts, and leave out the state machine's vddd.
 
 ### Minimum off time
 
-en must stay low for at least 0.4 ms between wakes. While en is low a damping path (a poly resistor behind a switch) across xin and xout empties the crystal, and a steady crystal falls to 2 uA in 318 to 350 us over the five corners (ring-down bench, CI run of commit 811851c, schematic amplifier). A wake that comes earlier meets a crystal still ringing at an unknown phase.
+en must stay low for at least 0.4 ms between wakes. While en is low a damping path (a poly resistor behind a switch) across xin and xout empties the crystal, and a crystal at 0.525 mA (the most that the regulated level may be at any corner) falls to 2 uA in 268 to 291 us over the five corners (ring-down bench, CI run of commit 9f3c58a, schematic amplifier). A wake that comes earlier meets a crystal still ringing at an unknown phase.
 
 ### Cycles setting
 
-The recommended setting is cycles = 1, which gives N = 4 divided-ring cycles per code. In the model's sweep at typical it gives the shortest start-up, 236.5 us, against 239.4 us at N = 2 and 237.1 us at N = 6. Longer dwells inject more current but lengthen the chirp by more than they save in growth. The whole sweep, every setting at typical, is in [cycles.md](cycles.md), which `make cycles` writes.
+The recommended setting is cycles = 1, which gives N = 4 divided-ring cycles per code. In the model's sweep at typical it gives the shortest start-up, 93.5 us, against 96.1 us at N = 2 and 94.4 us at N = 6. Longer dwells inject more current but lengthen the chirp by more than they save in growth. The whole sweep, every setting at typical, is in [cycles.md](cycles.md), which `make cycles` writes.
 
 ![Start-up with and without injection at the five corners](startup_corners.png)
 
-The plot above shows the model's motional-current amplitude at the five corners, from the rising edge of en. The solid curves use the recommended setting and release boost at 335 us. The dashed curves start from the amplifier's own noise with no chirp and hold boost until their own 90%. The dots mark the start-up time of each curve. The chirp raises the current to 18 to 36 uA within the first 9 to 18 us. Growing from noise to the same current takes the amplifier 275 to 313 us. `make model_plots` draws this plot and the two below from the model bench's block runs at each corner (bench/plot_model.py).
+The plot above shows the model's motional-current amplitude at the five corners, from the rising edge of en. The solid curves use the recommended setting and release boost at 160 us. The dashed curves start from the amplifier's own noise with no chirp and hold boost until their own 90%. The dots mark the start-up time of each curve. The chirp raises the current to 18 to 35 uA within the first 9 to 18 us. Growing from noise to the same current at the small-signal Rn at boost takes the amplifier about 270 to 320 us. `make model_plots` draws this plot and the two below from the model bench's block runs at each corner (bench/plot_model.py).
 
 ## Crystal
 
@@ -65,14 +69,15 @@ The IP is characterised with the crystal below, a bench model of a 24 MHz part. 
 | Series resonance | 23.9935 MHz |
 | Load capacitance | 6 pF, on chip (two 12 pF MIM capacitors, one from each of xin and xout to vss). No external capacitors |
 | Resonance with the 6 pF load | 23.9995 MHz |
-| Drive level at steady amplitude | 50 uW at typical, 55 uW at most (slow_cold, 1.35 mA) |
-| Drive level at boost release | 76 uW at most (slow_cold, 1.60 mA at 335 us) |
+| Drive level at steady amplitude | 5.6 uW at typical (0.430 mA), 6.1 uW at most (fast_cold, 0.453 mA) |
+| Drive level at the start-up's peak | 7.4 uW at most (fast_cold, 0.496 mA, 9.5% over its level) |
+| Drive level with boost held | 7.3 uW at most (fast_hot, 0.494 mA) |
 
-The crystal must be rated for 100 uW. The drive levels follow from the model's amplitudes.
+The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 with the amplitudes of the amplitude loop bench (amp_loop) in the CI run of commit 9f3c58a.
 
 ## Characteristics
 
-Start-up figures come from the start-up model's bench at each corner in the CI run of commit 7163667 (`.ci/run` on a clean clone, 2026-12-23). The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier and reference as schematics. Every other figure comes from the CI run of commit 811851c (`.ci/run` on a clean clone, 2026-12-23), taken from signoff's results table of that run. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
+Every figure in this section comes from the CI run of commit 9f3c58a (`.ci/run` on a clean clone, 2026-12-23), taken from signoff's results table and the benches' logs of that run. Start-up figures come from the start-up model's bench at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
 
 Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C, with the resistors and capacitors at their matching corner), and name the corner where they occur.
 
@@ -80,41 +85,60 @@ Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Start-up time | cycles = 1, boost released at 335 us | 226.0 (slow_cold) | 236.5 | 302.6 (fast_hot) | us |
-| Start-up time without injection | growth from noise, boost held | 499.0 (typical) | 499.0 | 605.4 (fast_hot) | us |
-| Speedup (start-up time without injection over start-up time) | | 2.0005 (fast_hot) | 2.11 | 2.25 (slow_cold) | |
-| Start-up time over typical | | 0.96 (slow_cold) | 1.00 | 1.28 (fast_hot) | |
-| Chirp length | cycles = 1 | 8.96 (fast_cold) | 12.67 | 18.17 (slow_hot) | us |
-| Injected current at the end of the chirp | cycles = 1 | 18.0 (slow_cold) | 24.2 | 35.8 (fast_cold) | uA |
-| Steady motional current amplitude | boost low | 1.051 (fast_hot) | 1.294 | 1.355 (slow_cold) | mA |
+| Start-up time | cycles = 1, boost released at 160 us | 93.5 (typical) | 93.5 | 112.4 (fast_hot) | us |
+| Start-up time without injection | growth from noise, boost held | 348.7 (typical) | 348.7 | 426.8 (fast_hot) | us |
+| Speedup (start-up time without injection over start-up time) | | 3.38 (slow_cold) | 3.73 | 4.17 (fast_cold) | |
+| Start-up time over typical | | 1.000 (fast_cold) | 1.00 | 1.202 (fast_hot) | |
+| Chirp length | cycles = 1 | 8.95 (fast_cold) | 12.67 | 18.17 (slow_hot) | us |
+| Injected current at the end of the chirp | cycles = 1 | 17.9 (slow_cold) | 24.2 | 35.1 (fast_cold) | uA |
+| Growth under the regulator's knee (compression_us) | time to 90% over the small-signal growth | 3.0 (slow_cold) | 4.9 | 19.9 (fast_hot) | us |
+| Steady motional current amplitude | boost low, model | 0.390 (slow_hot) | 0.438 | 0.489 (fast_cold) | mA |
 
-The growth without injection starts from a noise floor of 0.9 to 1.5 nA. ngspice's devices are silent in transient, so the floor is an estimate from the amplifier's .noise density at 24 MHz and the thermal noise of Rm.
+The growth without injection starts from a noise floor of 1.0 to 1.6 nA. ngspice's devices are silent in transient, so the floor is an estimate from the amplifier's .noise density at 24 MHz and the thermal noise of Rm.
 
-The fast corners start slowest, although they inject the most current and have the shortest chirps. Their Rn falls earliest with amplitude (plot below), so the last part of the growth takes longest. The model puts this compression at 185 us at fast_hot against 116 us at typical and 80 us at slow_cold.
+fast_hot starts slowest although it injects more current and has a short chirp. Its Rn at boost is the lowest (733 ohm against 872 at typical, amp_rn), because it already sits at its own Rn peak, which no boost level moves, and its Rn falls earliest with amplitude (plot below), so its last stretch to 90% takes 19.9 us against 4.9 us at typical.
 
 ![Rn against amplitude at both bias levels](rn_amplitude.png)
 
-The plot shows the amplifier's large-signal negative resistance against the motional-current amplitude at 24 MHz, at boost (solid) and at steady bias (dashed), from the model's block simulations with the 2 pF shunt across the arm. The steady amplitude is where each curve meets Rm = 60 ohm.
+The plot shows the amplifier's large-signal negative resistance against the motional-current amplitude at 24 MHz, at boost (solid) and at steady bias (dashed), from the model's block simulations with the 2 pF shunt across the arm and the regulator acting. The steady amplitude is where each curve meets Rm = 60 ohm, and the regulator's knee is where the curves drop.
 
-### Other characteristics (CI run of commit 811851c)
+### Amplitude regulation (amp_loop bench)
+
+The amplitude loop bench runs the amplifier, reference and regulator with the crystal from 5% of the level, boost high and the regulator at rest, and releases boost at 160 us.
+
+| Parameter | Condition | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| Regulated motional current amplitude | boost low | 0.379 (slow_hot) | 0.430 | 0.453 (fast_cold) | mA |
+| Amplitude with boost held | before the release | 0.434 (slow_hot) | 0.471 | 0.494 (fast_hot) | mA |
+| Peak over the regulated level during start-up | | 9.5 (fast_cold) | 10.8 | 15.9 (slow_hot) | % |
+| Time from en to stay within 5% of the level | boost released at 160 us | 169.7 (fast_cold) | 173.7 | 188.1 (slow_hot) | us |
+| Regulator's take below its knee | where the amplitude first reaches 0.7 of the level, in percent of the amplifier's current | 0.18 (slow_hot) | 0.29 | 0.34 (slow_cold) | % |
+| Regulator's own current | vdda | 20.6 (slow_cold) | 27.4 | 38.9 (fast_hot) | uA |
+
+At the typical process the level holds within 7.4% over supply and temperature (0.405 mA at 1.98 V and 125 C, 0.435 mA at 1.62 V and -40 C), and over the crossings of process, supply, temperature and passives it runs from 0.354 to 0.486 mA ([crossings.md](crossings.md), `make crossings`). It follows the MIM capacitors' corner upward and falls with temperature.
+
+### Other characteristics
 
 | Parameter | Condition | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Highest chirp frequency, divided ring | code 0 | 29.13 (slow_hot) | 40.50 | 55.03 (fast_cold) | MHz | extracted core |
-| Lowest chirp frequency, divided ring | code 63 | 9.40 (slow_hot) | 13.60 | 19.49 (fast_cold) | MHz | extracted core |
+| Highest chirp frequency, divided ring | code 0 | 29.14 (slow_hot) | 40.70 | 55.02 (fast_cold) | MHz | extracted core |
+| Lowest chirp frequency, divided ring | code 63 | 9.40 (slow_hot) | 13.60 | 19.55 (fast_cold) | MHz | extracted core |
 | Largest step between codes | four codes around 24 MHz | 1.21 (fast_cold) | 2.08 | 3.16 (slow_hot) | % | extracted core |
-| Crystal current at the end of the chirp | cycles = 1 | 18.59 (slow_cold) | 22.53 | 34.17 (fast_cold) | uA | whole circuit |
-| Growth of the crystal current in the 5 us after the driver releases | boost high | 14.15 (fast_hot) | 19.25 | 19.82 (fast_cold) | % | whole circuit |
-| Small-signal negative resistance at 24 MHz, 2 pF shunt | steady bias | 456.5 (slow_hot) | 586.3 | 727.2 (fast_cold) | ohm | schematic |
-| Frequency span caused by the amplifier | 1.62 to 1.98 V and -40 to 125 C, at each process corner | 2.28 (ss) | 3.68 (tt) | 7.84 (ff) | ppm | schematic |
-| Steady power | ring off, boost low, typical only | | 249 | | uW | schematic |
-| Reference start-up after en | to 90% of its current | 0.15 (fast_cold) | 0.19 | 0.44 (slow_cold) | us | schematic |
+| Crystal current at the end of the chirp | cycles = 1 | 18.77 (slow_cold) | 22.48 | 34.70 (fast_cold) | uA | whole circuit |
+| Growth of the crystal current in the 5 us after the driver releases | boost high | 14.24 (fast_hot) | 19.75 | 19.94 (slow_cold) | % | whole circuit |
+| Chirp core current during the chirp | vddc | 555 (slow_cold) | 813 | 1237 (fast_hot) | uA | whole circuit |
+| Small-signal negative resistance at 24 MHz, 2 pF shunt | steady bias | 449.1 (slow_hot) | 576.2 | 714.1 (fast_cold) | ohm | schematic |
+| Small-signal negative resistance at 24 MHz, 2 pF shunt | boost | 733.3 (fast_hot) | 871.7 | 871.7 (typical) | ohm | schematic |
+| Amplifier current | boost | 360 (slow_cold) | 513 | 758 (fast_hot) | uA | schematic |
+| Frequency span caused by the amplifier | 1.62 to 1.98 V and -40 to 125 C, at each process corner | 3.05 (tt) | 3.05 | 7.65 (ff) | ppm | schematic |
+| Steady power | ring off, boost low, regulated amplitude, typical only | | 304.8 | | uW | schematic |
+| Reference start-up after en | to 90% of its current | 0.21 (slow_hot) | 0.25 | 0.30 (slow_cold) | us | schematic |
 | Reference loop gain peak | | 0.339 (fast_hot) | 0.347 | 0.360 (slow_cold) | | schematic |
-| Chirp core current in power-down | en low, fast_hot only | | | 0.054 | uA | extracted core |
-| Chirp core current after the chirp | done high | 0.000 (slow_cold) | 0.003 | 0.048 (fast_hot) | uA | whole circuit |
-| Ring-down to 2 uA | en low, from steady amplitude | 317.8 (typical) | 317.8 | 350.1 (slow_hot) | us | schematic |
+| Chirp core current in power-down | en low, fast_hot only | | | 0.055 | uA | extracted core |
+| Chirp core current after the chirp | done high | -0.002 (slow_cold) | 0.004 | 0.050 (fast_hot) | uA | whole circuit |
+| Ring-down to 2 uA | en low, from 0.525 mA | 268.0 (fast_hot) | 274.3 | 291.2 (slow_hot) | us | schematic |
 
-The two chirp frequency rows also hold under 12 fixed-seed mismatch samples, code 0 at the slow corners and code 63 at the fast corners (worst 28.96 MHz at slow_hot and 19.61 MHz at fast_cold). The state machine is clocked by the divided ring, at most 55 MHz (code 0 at fast_cold), and is constrained at 10 ns with a 5% derate. After the stock OpenROAD flow it has 1.58 ns of setup slack at the slow corner, 0.092 ns of hold slack at the fast corner, and no routing or design-rule violation (`bash flow/run.sh`, 2026-12-23).
+The two chirp frequency rows also hold under 12 fixed-seed mismatch samples, code 0 at the slow corners and code 63 at the fast corners (worst 28.96 MHz at slow_hot and 19.62 MHz at fast_cold). The state machine is clocked by the divided ring, at most 55 MHz (code 0 at fast_cold), and is constrained at 10 ns with a 5% derate. After the stock OpenROAD flow it has 1.58 ns of setup slack at the slow corner, 0.092 ns of hold slack at the fast corner, and no routing or design-rule violation (`bash flow/run.sh` in the same CI run).
 
 ![Divided ring frequency against bank code](ring_codes.png)
 
@@ -126,22 +150,20 @@ The results table of record is signoff's own, written in every CI run and kept a
 
 | Row | Limit | Worst or best figure | Status |
 |---|---|---|---|
-| Start-up spread | every corner within 25% of typical | 1.28 of typical at fast_hot (model) | missed |
-| Speedup, stretch | at least 3 | best 2.25 at slow_cold, 2.11 at typical (model) | not met, gates nothing |
 | Step between codes around 24 MHz (project's own) | at most 3% | 3.16% at slow_hot (extracted core, CI) | missed |
 
-The low side of the spread is met (0.96 of typical at slow_cold, against 0.75). The speedup row, at least 2 at every corner, is met by a hair at fast_hot (2.0005 in the model), so any slower start-up there breaks it. The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 1.2 to 7.5% over the corners (model_agreement, at most 20%, CI run of commit 7163667). signoff/pending lists every open row with its attempts.
+The start-up spread (1.000 to 1.202 of typical, goals 0.75 and 1.25), the speedup (3.38 at worst, at least 2) and its stretch (at least 3) are met in the model. The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 1.1 to 7.5% over the corners (model_agreement, at most 20%). The regulator senses xin's voltage rather than the coupling capacitor's current that its plan asks for, and signoff/pending lists that beside the open row, each with its attempts or reason.
 
 ## Whole circuit and layout
 
 ![Whole circuit at typical](system_typical.png)
 
-The plot shows the whole circuit on transistors at typical with cycles = 1 (extracted core, schematic amplifier and reference, state machine in Icarus), from the typical system run of the CI run of commit 811851c. The chirp crosses the crystal near code 22 and leaves 22.5 uA when done rises. The short dips in the code come at carries (31 to 32, for example), where the lower bits fall just before the next bit rises. `make run` runs the same simulation and draws build/run/system_typical.png.
+The plot shows the whole circuit on transistors at typical with cycles = 1 (extracted core, schematic amplifier, reference and regulator, state machine in Icarus), from the typical system run of the CI run of commit 9f3c58a. The chirp crosses the crystal near code 22 and leaves 22.5 uA when done rises. The short dips in the code come at carries (31 to 32, for example), where the lower bits fall just before the next bit rises. `make run` runs the same simulation and draws build/run/system_typical.png.
 
-The whole start-up on transistors at typical, from power-up to past 90% with boost held, reaches 90% 247.6 us after rst_n rises, against 236.5 us in the model (`make transistor_startup`, about an hour of CPU outside CI, on the circuit of commit 7163667). The plot below compares the two curves (bench/plot_startup.py).
+The whole start-up on transistors at typical, from power-up to 160 us with boost held, reaches 90% 95.5 us after rst_n rises, against 93.5 us in the model (`make transistor_startup`, outside CI, on the circuit of commit 9f3c58a). The plot below compares the two curves (bench/plot_startup.py).
 
 ![Whole start-up, transistors against the model](startup_transistors.png)
 
 ![Drawn chirp core](chirp_core.png)
 
-The picture shows the drawn ring, divider, driver and bank. `make layout_png` draws it from the GDS that `make layout` writes. The amplifier, the reference and the state machine are not drawn.
+The picture shows the drawn ring, divider, driver and bank. `make layout_png` draws it from the GDS that `make layout` writes. The amplifier, the reference, the regulator and the state machine are not drawn.

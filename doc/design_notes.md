@@ -222,7 +222,7 @@ The start-up at fast_hot is 1.28 of typical against the 1.25 that the spread row
 2. The boost current 34% higher (xmb in xo_bias from 41 to 55 fingers, 430 uA at typical). The boost's own steady amplitude rises (fast_hot 1.24 to 1.29 mA) and the spread comes to 1.238 at N = 4. fast_cold passes its Rn peak, small-signal Rn at boost falls from 867 to 853 ohm, and its speedup drops to 1.974.
 3. The boost current 17% higher (48 fingers). Spread 1.259 at N = 4 and 1.245 at N = 8, fast_cold's speedup 1.985 and 1.970.
 
-With a boost bias set by a constant-gm reference, the fast corners trade the spread against the speedup, and no boost level or cycles setting meets both. The way out is more injected current or less compression. Driving xin in antiphase during the chirp would double the injected current and take about 3 time constants (80 us) off every corner, and a pair that keeps its Rn further up in amplitude at boost would cut the compression at the fast corners. Both are changes of the architecture. The design keeps 41 boost fingers and N = 4, where speedup is met at every corner, and startup_spread_high stays listed in signoff/pending at 1.28.
+With a boost bias set by a constant-gm reference, the fast corners trade the spread against the speedup, and no boost level or cycles setting meets both. The way out is more injected current or less compression. Driving xin in antiphase during the chirp would double the injected current and take about 3 time constants (80 us) off every corner, and a pair that keeps its Rn further up in amplitude at boost would cut the compression at the fast corners. Both are changes of the architecture. The design keeps 41 boost fingers and N = 4, where speedup is met at every corner, and startup_spread_high stays listed in signoff/pending at 1.28. The amplitude regulator (below) later took the compression away, and with 82 boost fingers the spread is 1.202 (Amplitude regulator, Level, boost and start-up over the corners).
 
 ## Seeded noise in ngspice lost its growth at every breakpoint
 
@@ -232,7 +232,7 @@ The test of the model's noise start runs an ideal negative-resistance RLC from a
 
 Two measurement traps in the block simulations. A forced arm current switched on at full amplitude leaves a net charge that drains through the 300 kohm feedback resistor for microseconds and shifts xin's DC point, so Rn at 0.3 to 0.8 mA read about 1% off after 2.5 us. The grid now runs one amplifier a bias level and steps the amplitude up, each step ramped over whole cycles from the settled point of the one before. The driver's Thevenin impedance read about 4 ohm off with one test-current phase, because a switching driver mixes a term in the conjugate of the test current into the result. Two test currents in quadrature, averaged, remove it. Also, at slow_cold ngspice stopped on a BSIM4 parameter check of xo_bias's l = 20 start-up device, so the block decks set ng_nomodcheck, as signoff's own decks do.
 
-## Boost time, restart and cycles setting
+## Boost time, restart and cycles setting before the regulator
 
 The boost time is one datasheet constant. With boost held, the slowest corner reaches 90% at 302.6 us (fast_hot, table above), and 10% for the host's timer gives 333 us, rounded up to 335 us (BOOST_TIME in model/startup.py). Every corner is above 90% before that, so the injected start-up with boost released at 335 us equals the one with boost held. The run without injection keeps boost until its own 90%.
 
@@ -250,6 +250,105 @@ The worst restart at fast_hot (304.7 us) stays inside the boost time. The cycles
 
 ## Whole start-up on transistors against the model
 
-`make transistor_startup` ran the whole circuit at typical from power-up to 300 us with boost held (N = 4, 200 ps maximum step, 51 CPU minutes), on the circuit of commit 7163667, 2026-12-23. The motional current, read as its peak in each 24 MHz period, stays above 90% of the model's steady amplitude (1.29 mA) from 247.6 us after rst_n rises. The model, from the block runs of the same command, gives 236.5 us from en, 4.5% sooner. Over the chirp the two agree within 7.5% (model_agreement, CI). The plot is doc/startup_transistors.png (bench/plot_startup.py).
+`make transistor_startup` ran the whole circuit at typical from power-up to 160 us with boost held (N = 4, 200 ps maximum step), on the circuit of commit 0ec1187 with the regulator, 2026-12-23. The motional current, read as its peak in each 24 MHz period, stays above 90% of the model's steady amplitude (0.437 mA) from 95.5 us after rst_n rises. The model, from the block runs of the same command, gives 93.5 us from en, 2.1% sooner, within the 10% that the review asks (R36). The run before the regulator (commit 7163667) gave 247.6 us on transistors against 236.5 us in the model. The plot is doc/startup_transistors.png (bench/plot_startup.py). Its model curve was computed again from the same run's block figures after BOOST_TIME went from 335 to 160 us, so it shows the release at 160 us. The start-up time is the same either way.
 
 ![Whole start-up, transistors and model](startup_transistors.png)
+
+## Driver pull-up short of margin at ff, 1.62 V and 125 C
+
+The drawn driver's configuration judged its output resistance at typical, slow_hot and fast_cold only, but the crossing runs put its weakest case at ff, 1.62 V and 125 C, with 49.4 ohm against the 50 ohm budget. The rising edge sets it there. The kit's hvt PMOS is weaker at ff than at tt, and the low supply and the heat take off the rest. A 200 um pull-up in triode at 0.1 V reads 45 ohm DC at that corner and 40 ohm at fast_cold, against 21 ohm at typical. The configuration now also runs slow_cold, fast_hot and that crossing (fast_hot_low_vdd), and holds every corner to 45 ohm, 10% under the budget. We widened the pull-up from 40 to 48 fingers of 5 um (240 um), and its turn-off device from five to six fingers of 4 um to keep the taper.
+
+The figures below come from `signoff sim signoff/inj_driver.toml driver_rout` at the six corners, on the extracted driver before and after the change.
+
+| Corner | Before (ohm) | After (ohm) | Edge that sets it after |
+|---|---|---|---|
+| typical | 22.94 | 22.67 | falling |
+| slow_cold | 31.91 | 26.84 | rising |
+| slow_hot | 34.50 | 34.56 | falling |
+| fast_cold | 44.38 | 37.21 | rising |
+| fast_hot | 37.28 | 31.31 | rising |
+| fast_hot_low_vdd | 49.36 | 41.49 | rising |
+
+The driver's input is unchanged, so the divider sees the same load. Before and after, powerdown_leakage at fast_hot went from 0.0538 to 0.0547 uA (leakage bench), and the chirp bench's figures moved by 0.4% or less:
+
+| Chirp figure | Before | After |
+|---|---|---|
+| top_mhz, typical | 40.50 | 40.64 |
+| top_mhz, slow_hot | 29.13 | 29.15 |
+| bottom_mhz, typical | 13.60 | 13.60 |
+| bottom_mhz, fast_cold | 19.51 | 19.53 |
+| vddc_chirp_ua, typical | 825.7 | 829.3 |
+
+The step bench has no driver, and chirp_step at slow_hot stays at 3.16%.
+
+## Bias start-up bench passed a dead reference
+
+bias_start took the settling time as the last time the reference current was outside 10% of its final value. With the start-up device removed, the reference stays at its zero-current point, the final value is leakage, nothing is ever outside 10% of it, and start_us read near zero, so bias_startup passed a reference that never started. The bench now gives no start_us, and fails, when the final current is under 5 uA (half the design's 10 uA). tests/test_bias_start.py runs the bench at typical on xo_bias as designed and with its start-up device xms3 removed, and the second must fail.
+
+## Amplitude regulator
+
+The amplifier's own steady amplitude sits at the swing limit (1.05 to 1.35 mA of motional current), where the pair's large-signal Rn has collapsed, so the last stretch of growth to 90% took 80 to 185 us of a 226 to 303 us start-up (Start-up far longer than the first-order estimate). xo_alc holds the amplitude near 0.43 mA instead, below that compression, and the boost then goes up for the slow corners (82 fingers in xo_bias, about 515 uA at typical).
+
+### How the level is set
+
+The regulator compares v(xin) - 0.16 v(xout), taken through MIM couplings, with the threshold-voltage step between the standard and the low-threshold nfet of its input pair. Above it, the pair's averaged current exceeds a set current (0.2 of its tail), charges a 2.9 pF filter and, through 200 kohm, a 1 : 1900 mirror that takes current from amp_src, the node that feeds the amplifier's pair. The arm current is about j w ((C1 + C0) v(xin) - C0 v(xout)), and 0.16 is C0's share of C1 + C0 with the pair's gate-drain capacitance beside C0, so the sensed voltage is the arm current over j w (C1 + C0) whatever the ratio of xout to xin.
+
+The plan asked for the arm current sensed through a MIM coupling capacitor into a poly resistor, whose voltage is compared with a temperature-flat threshold, so that the level cancels the MIM corner and follows 1/R. The cell as built has w Cc Rs = 3.5 at 24 MHz, so 0.96 of v(xin) reaches the pair and only 8% of the sense follows the resistor. It is closer to a detector of xin's voltage against a threshold step, and the level follows (C1 + C0) upward with the MIM and the threshold step across process, and falls with temperature. We read the pair's share of its tail at the set current, a few UT that shrink the swing needed as temperature rises, as the likely cause of the fall, but no run separates it. How far that moves the level over the corners and the crossings is in the tables below. A sense with w Cc Rs well under 1 would give the current sense of the plan, but the sensed voltage then falls by the same factor and the pair needs a threshold of a few tens of millivolts, which the built-in step does not give. That cell was not drawn.
+
+### Level, boost and start-up over the corners
+
+The figures below are from the CI run of commit 9f3c58a: amp_loop for the level, the overshoot and the settling, amp_rn for Rn at boost and the model bench for the start-up.
+
+| Corner | Level (mA) | Over typical | Boost held (mA) | Overshoot (%) | settle_us | Rn at boost (ohm) | Start-up (us) | compression_us | Speedup |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 0.430 | 1.00 | 0.471 | 10.8 | 173.7 | 871.7 | 93.5 | 4.9 | 3.73 |
+| slow_cold | 0.418 | 0.97 | 0.451 | 9.6 | 170.2 | 860.9 | 105.5 | 3.0 | 3.38 |
+| slow_hot | 0.379 | 0.88 | 0.434 | 15.9 | 188.1 | 839.6 | 103.9 | 3.7 | 3.41 |
+| fast_cold | 0.453 | 1.05 | 0.490 | 9.5 | 169.7 | 806.2 | 93.5 | 9.8 | 4.17 |
+| fast_hot | 0.437 | 1.02 | 0.494 | 13.3 | 171.8 | 733.3 | 112.4 | 19.9 | 3.80 |
+
+The start-up spread is 1.000 to 1.202 of typical (goals 0.75 and 1.25), against 0.96 to 1.28 before the regulator, and compression_us is at most 19.9 us (budget 25 us), against 80 to 185 us.
+
+Rn at boost at slow_cold and slow_hot is 0.988 and 0.963 of typical with 82 fingers, within the 5% that the plan asks. fast_hot stays at its own Rn peak (733 ohm), which no boost level moves, and it sets the spread. The architecture's budgets of 110 us and a spread of 1.20 are missed there by 2.2% (112.4 us) and 0.2% (1.202), while the locked goals (1.25 and 0.75) and the speedup stretch (3) are met. The set level at typical (0.43 mA) lies in the 0.3 to 0.45 mA that the model chose.
+
+At tt the level holds within 7.4% over supply and temperature: 0.435 mA at 1.62 V and -40 C, 0.430 at typical and 0.405 at 1.98 V and 125 C (make crossings, doc/crossings.md). Over the crossings of process and passives it runs from 0.354 mA (ss, 125 C, passives low) to 0.486 mA (ff, -40 C, passives high). The level rises with the MIM corner, as a detector of xin's voltage does, and falls with temperature. The plan's figure of 0.82 to 0.9 of typical at the slow corners and 1.1 to 1.2 at the fast ones, from a level that follows 1/R, is met only in part (0.88 at slow_hot, 0.97 at slow_cold, 1.05 and 1.02 at the fast corners), and signoff/pending lists the current sense as not built.
+
+At ss the level moves with temperature by 10.3% of the lower figure: 0.418 mA at slow_cold against 0.379 mA at slow_hot (passives high, CI), and 0.390 against 0.354 mA with the passives low (crossings). That is at the edge of the plan's 10% over supply and temperature at one process corner, read as highest over lowest, and inside it read as a band around the middle. At ff it moves 3.6 to 4.5%, and at tt 7.4%.
+
+The frequency bench's search, which drives the arm with a fixed amplitude and steps it until Rn meets Rm, ends near 0.50 mA at ss and ff at 1.62 V and -40 C (CI run of commit 9f3c58a, slow_hot and fast_hot runs), where amp_loop settles at 0.418 mA at ss (slow_cold). At tt the two agree within 1%. We have not found the cause; the driven runs step every 4 us, which may be short of the regulator's settling through amp_src's 80 pF at that corner. frequency_shift is read from the free-running run that follows the search, where the regulator acts on the amplitude.
+
+Below 0.7 of the level the regulator leaves the amplifier alone. amp_loop reads the regulator's ground current where the start-up first passes 0.7 of the level, against its rest value, and the gain is 0.18 to 0.34% of the amplifier's current over the corners (project's row regulator_quiet_below_knee, at most 2%). It counts the detector's own current as well, so the shunt takes less.
+
+### Rn grid hold
+
+The model's grid holds each amplitude for five filter time constants before its window (R33). With 1.5 us as the constant, the Rn run took 154 s of CPU at each corner, in the model bench and again in each system bench. xo_alc's filter is 0.58 us on its capacitor with about 0.3 us more at the shunt gate, so 1 us bounds it. With 1 us the Rn run takes 83 s, and the model's start-up at typical moved from 93.464 to 93.482 us and its steady amplitude from 0.4375 to 0.4376 mA (`signoff sim signoff/naichirp.toml model --corner typical`, both holds). The system bench now runs only the ring sweep and the driver, the model's inputs up to the chirp's end, which model_agreement compares.
+
+### Boost time, restart and cycles setting with the regulator
+
+With boost held, the slowest corner reaches 90% at 112.4 us (fast_hot). The boost time is now 160 us (BOOST_TIME in model/startup.py), the release that amp_loop runs at every corner, where each has settled at its level before it. That leaves 42% over the slowest corner for the host's timer, more than the 10% of the old rule, and the start-up with boost released at 160 us equals the one with boost held at every corner. amp_loop shows what the release does on transistors: the amplitude moves from its boost level (0.434 to 0.494 mA) to its steady one and stays within 5% of it from 170 to 188 us on (settle_us), 10 to 28 us after the release.
+
+The restart case (bench/model.py --restart on the same run's block figures, as `make restart` does) starts the chirp with the crystal still ringing at 2 uA at 16 phases:
+
+| Corner | From rest (us) | Restart, best phase (us) | Restart, worst phase (us) | Injected at worst phase (uA) |
+|---|---|---|---|---|
+| typical | 93.5 | 91.4 | 95.7 | 22.2 |
+| slow_cold | 105.5 | 102.8 | 108.4 | 16.1 |
+| slow_hot | 103.9 | 101.3 | 106.7 | 17.4 |
+| fast_cold | 93.5 | 91.9 | 95.2 | 33.2 |
+| fast_hot | 112.4 | 110.4 | 114.4 | 29.1 |
+
+The worst phase adds 1.7 to 2.9 us, and the worst restart (fast_hot, 114.4 us) stays well inside the boost time.
+
+The cycles sweep at typical (doc/cycles.md, bench/model.py --cycles on the same run's block figures) gives the shortest start-up at cycles = 1 (N = 4, 93.5 us), with N = 6 (94.4 us) and N = 2 (96.1 us) close behind, so the recommended setting stays.
+
+### Planted faults of the regulator
+
+The first planted fault entered the threshold device xmf2 as a standard nfet. The pair then splits its tail evenly at rest, more than the set current reaches the filter, and the shunt takes the amplifier's whole current from the start (0.001 uA left in the amplifier against 559 uA in the regulator's ground at typical, in the fault run of the CI run of commit 0ec1187), so the crystal decays from its 22 uA start. amp_loop then gives no figure at any corner, as R32 asks of it, but signoff counts a fault as caught only when a row goes from pass to fail with a value, so the case stays in naichirp.toml as a listed miss (signoff/pending). The second, the xout divider's two capacitors swapped, leaves a regulator that settles, at 0.262 mA at typical and 0.232 to 0.272 mA over the five corners, and steady_amplitude_low catches it (CI run of commit 9f3c58a, faults check).
+
+### First cut sensed xin alone
+
+The first cut's pair compared v(xin) alone with the threshold. v(xout)/v(xin) is the pair's gain, which moves with its gm, so the level moved with the bias: in scratch runs at typical the amplitude with boost high overshot to about 0.66 mA before the filter caught it, and fell at the boost release. The 0.16 of xout through a MIM divider (0.08 to 0.42 pF) takes C0's share of the arm current out of the sense, and with it most of the dependence on gm. Those scratch runs were not kept.
+
+### Frequency bench search under the regulator
+
+With the regulator in the frequency bench, the search for the amplitude where Rn meets Rm failed at 1.62 V and -40 C: Rn falls from about 400 ohm to -5 ohm within a few percent of amplitude, where the regulator has cut the pair, and the secant steps on that flat negative stretch jumped to zero amplitude. The search now keeps a bracket, replaces a step that would leave its middle 80% by the bracket's geometric middle, halves the far end's distance from Rm when the same end moves twice (Illinois), and ends once Rn is within 10 ohm of Rm or the bracket is narrower than 1% of amplitude. 10 ohm of Rn - Rm moves the amplitude by 0.3% over the 6 us frequency run, and the free-running regulator there acts on what is left in any case. The grid now reaches down to 0.1 mA.

@@ -1,45 +1,49 @@
 # Results table
 
-Copied by make spec_table from the spec/table.md that signoff wrote in the CI run of commit 7163667 (`.ci/run` on a clean clone, 2026-12-23).
+Copied by make spec_table from the spec/table.md that signoff wrote in its last run of signoff/naichirp.toml.
 The Status column is signoff's own wording.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Highest chirp frequency, first bank code (extracted) | at least 28 | 29.133 | MHz | slow_hot | 29.133 | 55.032 | met on the schematic |
-| Lowest chirp frequency, last bank code (extracted) | at most 20 | 19.485 | MHz | fast_cold | 9.4004 | 19.485 | met on the schematic |
-| Highest chirp frequency under mismatch at the slow corners (extracted) | at least 28 | 28.96 | MHz | slow_hot sample 9 | 28.96 | 29.777 | met on the schematic |
-| Lowest chirp frequency under mismatch at the fast corners (extracted) | at most 20 | 19.607 | MHz | fast_cold sample 5 | 17.771 | 19.607 | met on the schematic |
-| Small-signal negative resistance at 24 MHz with the 2 pF shunt (schematic) | at least 400 | 456.5 | ohm | slow_hot | 456.5 | 727.18 | met on the schematic |
-| Steady frequency span caused by the amplifier over 1.62 to 1.98 V and -40 to 125 C, at each process corner (schematic) | at most 20 | 8.0078 | ppm | fast_hot | 2.3362 | 8.0078 | met on the schematic |
-| Steady-state supply power with the ring off (schematic) | at most 400 | 249.11 | uW | typical | 249.11 | 249.11 | met on the schematic |
-| Current of ring, divider and driver after power-down (extracted) | at most 1 | 0.053794 | uA | fast_hot | 0.053794 | 0.053794 | met on the schematic |
-| Constant-gm reference reaches 90% of its current after enable, from zero (schematic) | at most 5 | 0.4389 | us | slow_cold | 0.15018 | 0.4389 | met on the schematic |
+| Highest chirp frequency, first bank code (extracted) | at least 28 | 29.141 | MHz | slow_hot | 29.141 | 55.015 | met on the schematic |
+| Lowest chirp frequency, last bank code (extracted) | at most 20 | 19.55 | MHz | fast_cold | 9.3998 | 19.55 | met on the schematic |
+| Highest chirp frequency under mismatch at the slow corners (extracted) | at least 28 | 28.96 | MHz | slow_hot sample 9 | 28.96 | 29.801 | met on the schematic |
+| Lowest chirp frequency under mismatch at the fast corners (extracted) | at most 20 | 19.615 | MHz | fast_cold sample 5 | 17.759 | 19.615 | met on the schematic |
+| Small-signal negative resistance at 24 MHz with the 2 pF shunt (schematic) | at least 400 | 449.09 | ohm | slow_hot | 449.09 | 714.08 | met on the schematic |
+| Steady frequency span caused by the amplifier over 1.62 to 1.98 V and -40 to 125 C, at each process corner (schematic) | at most 20 | 7.6534 | ppm | fast_hot | 3.0487 | 7.6534 | met on the schematic |
+| Steady-state supply power with the ring off (schematic) | at most 400 | 304.75 | uW | typical | 304.75 | 304.75 | met on the schematic |
+| Current of ring, divider and driver after power-down (extracted) | at most 1 | 0.054689 | uA | fast_hot | 0.054689 | 0.054689 | met on the schematic |
+| Constant-gm reference reaches 90% of its current after enable, from zero (schematic) | at most 5 | 0.29678 | us | slow_cold | 0.2139 | 0.29678 | met on the schematic |
 | Peak magnitude of the constant-gm reference's loop gain over frequency (schematic) | at most 0.8 | 0.36028 |  | slow_cold | 0.33889 | 0.36028 | met on the schematic |
-| Crystal motional current when the short chirp ends, whole circuit at the typical corner | at least 10 | 22.532 | uA | typical | 22.532 | 22.532 | met on the schematic |
-| Crystal motional current when the short chirp ends, whole circuit | at least 10 | 18.867 | uA | slow_cold | 18.867 | 34.581 | met on the schematic |
-| Ring, divider and driver current after the chirp, whole circuit | at most 1 | 0.047789 | uA | fast_hot | -0.00037437 | 0.047789 | met on the schematic |
-| Start-up time to 90% amplitude without injection over that with injection (model) | at least 2 | 2.0005 |  | fast_hot | 2.0005 | 2.2521 | met on the schematic |
-| Start-up three times faster than without injection (model) | at least 3 | 2.0005 |  | fast_hot | 2.0005 | 2.2521 | missed on the schematic (stretch) |
-| Model against transistors on the crystal amplitude at the end of the short chirp; the system bench runs the whole circuit once at its corner and the model from block simulations at the same corner | at most 20 | 7.535 | % | typical | 1.239 | 7.535 | met on the schematic |
-| Start-up time at the typical corner, the reference of the spread (model) | no limit | 236.47 | us | typical | 236.47 | 236.47 | measured on the schematic (stretch) |
-| Start-up time at slow_cold (model) | no limit | 226 | us | slow_cold | 226 | 226 | measured on the schematic (stretch) |
-| Start-up time at slow_hot (model) | no limit | 242.21 | us | slow_hot | 242.21 | 242.21 | measured on the schematic (stretch) |
-| Start-up time at fast_cold (model) | no limit | 273.56 | us | fast_cold | 273.56 | 273.56 | measured on the schematic (stretch) |
-| Start-up time at fast_hot (model) | no limit | 302.64 | us | fast_hot | 302.64 | 302.64 | measured on the schematic (stretch) |
+| Overshoot of the motional-current amplitude over its regulated level, from a start at 5% of it with boost high and the regulator at rest, boost released once settled (schematic) | at most 20 | 15.898 | % | slow_hot | 9.4952 | 15.898 | met on the schematic |
+| Crystal motional current when the short chirp ends, whole circuit at the typical corner | at least 10 | 22.477 | uA | typical | 22.477 | 22.477 | met on the schematic |
+| Crystal motional current when the short chirp ends, whole circuit | at least 10 | 18.768 | uA | slow_cold | 18.768 | 34.702 | met on the schematic |
+| Ring, divider and driver current after the chirp, whole circuit | at most 1 | 0.049652 | uA | fast_hot | -0.001981 | 0.049652 | met on the schematic |
+| Start-up time to 90% amplitude without injection over that with injection (model) | at least 2 | 3.3832 |  | slow_cold | 3.3832 | 4.1715 | met on the schematic |
+| Start-up three times faster than without injection (model) | at least 3 | 3.3832 |  | slow_cold | 3.3832 | 4.1715 | met on the schematic (stretch) |
+| Model against transistors on the crystal amplitude at the end of the short chirp; the system bench runs the whole circuit once at its corner and the model from block simulations at the same corner | at most 20 | 7.47 | % | typical | 1.082 | 7.47 | met on the schematic |
+| Start-up time at the typical corner, the reference of the spread (model) | no limit | 93.482 | us | typical | 93.482 | 93.482 | measured on the schematic (stretch) |
+| Start-up time at slow_cold (model) | no limit | 105.46 | us | slow_cold | 105.46 | 105.46 | measured on the schematic (stretch) |
+| Start-up time at slow_hot (model) | no limit | 103.88 | us | slow_hot | 103.88 | 103.88 | measured on the schematic (stretch) |
+| Start-up time at fast_cold (model) | no limit | 93.494 | us | fast_cold | 93.494 | 93.494 | measured on the schematic (stretch) |
+| Start-up time at fast_hot (model) | no limit | 112.37 | us | fast_hot | 112.37 | 112.37 | measured on the schematic (stretch) |
 | Failures of the self-checking state machine bench | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack at the slow and fast corners with a 5% derate, after routing | at least 0 | 1.5765 | ns | typical | 1.5765 | 1.5765 | met |
 | Worst hold slack at the slow and fast corners with a 5% derate, after routing | at least 0 | 0.0917 | ns | typical | 0.0917 | 0.0917 | met |
 | Routing and design-rule violations left by the flow | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Time with en low for a steady crystal current to fall to 2 uA through the damping switch (schematic) | at most 400 | 350.09 | us | slow_hot | 317.78 | 350.09 | met on the schematic |
-| Divided ring frequency at code 0 at typical, for the ring's spread | no limit | 40.501 | MHz | typical | 40.501 | 40.501 | measured on the schematic (stretch) |
-| Divided ring frequency at code 0 at slow_cold, for the ring's spread | no limit | 29.547 | MHz | slow_cold | 29.547 | 29.547 | measured on the schematic (stretch) |
-| Divided ring frequency at code 0 at slow_hot, for the ring's spread | no limit | 29.133 | MHz | slow_hot | 29.133 | 29.133 | measured on the schematic (stretch) |
-| Divided ring frequency at code 0 at fast_cold, for the ring's spread | no limit | 55.032 | MHz | fast_cold | 55.032 | 55.032 | measured on the schematic (stretch) |
-| Divided ring frequency at code 0 at fast_hot, for the ring's spread | no limit | 50.545 | MHz | fast_hot | 50.545 | 50.545 | measured on the schematic (stretch) |
-| Growth of the motional current amplitude in the 5 us after the driver releases, whole circuit | at least 12 | 14.126 | % | fast_hot | 14.126 | 19.796 | met on the schematic |
+| Time with en low for a steady crystal current to fall to 2 uA through the damping switch (schematic) | at most 400 | 291.18 | us | slow_hot | 268.05 | 291.18 | met on the schematic |
+| Divided ring frequency at code 0 at typical, for the ring's spread | no limit | 40.701 | MHz | typical | 40.701 | 40.701 | measured on the schematic (stretch) |
+| Divided ring frequency at code 0 at slow_cold, for the ring's spread | no limit | 29.561 | MHz | slow_cold | 29.561 | 29.561 | measured on the schematic (stretch) |
+| Divided ring frequency at code 0 at slow_hot, for the ring's spread | no limit | 29.141 | MHz | slow_hot | 29.141 | 29.141 | measured on the schematic (stretch) |
+| Divided ring frequency at code 0 at fast_cold, for the ring's spread | no limit | 55.015 | MHz | fast_cold | 55.015 | 55.015 | measured on the schematic (stretch) |
+| Divided ring frequency at code 0 at fast_hot, for the ring's spread | no limit | 50.549 | MHz | fast_hot | 50.549 | 50.549 | measured on the schematic (stretch) |
+| Motional current amplitude that the regulator holds after boost falls, at least 0.75 of 0.42 mA (schematic) | at least 0.315 | 0.37939 | mA | slow_hot | 0.37939 | 0.45254 | met on the schematic |
+| Motional current amplitude that the regulator holds after boost falls, at most 1.25 of 0.42 mA (schematic) | at most 0.525 | 0.45254 | mA | fast_cold | 0.37939 | 0.45254 | met on the schematic |
+| Regulator's ground current over its rest value, in percent of the amplifier's current, where the start-up first reaches 0.7 of the level (schematic) | at most 2 | 0.33864 | % | slow_cold | 0.18248 | 0.33864 | met on the schematic |
+| Growth of the motional current amplitude in the 5 us after the driver releases, whole circuit | at least 12 | 14.239 | % | fast_hot | 14.239 | 19.937 | met on the schematic |
 | Samples of tb_reset with ring_en high while rst_n is low and en high | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Largest frequency step between the four codes around the 24 MHz crossing (extracted) | at most 3 | 3.1614 | % | slow_hot | 1.2136 | 3.1614 | missed on the schematic |
 | Smallest step around the crossing, and bit 0 alone against code 0 (extracted) | at least 0.1 | 1.1794 | % | fast_cold | 1.1794 | 2.8076 | met on the schematic |
-| Last code's frequency, so that its third harmonic stays above 27.5 MHz, under mismatch (extracted) | at least 9.17 | 9.3387 | MHz | slow_hot sample 9 | 9.3387 | 9.8433 | met on the schematic |
-| Pair's gm at 24 MHz with xin and amp_src where the replica's hold leaves them, over its gm at its own trip point, under mismatch (schematic) | at least 90 | 97.145 | % | fast_cold sample 10 | 97.145 | 101.35 | met on the schematic |
+| Last code's frequency, so that its third harmonic stays above 27.5 MHz, under mismatch (extracted) | at least 9.17 | 9.3376 | MHz | slow_hot sample 9 | 9.3376 | 9.8436 | met on the schematic |
+| Pair's gm at 24 MHz with xin and amp_src where the replica's hold leaves them, over its gm at its own trip point, under mismatch (schematic) | at least 90 | 97.339 | % | slow_hot sample 2 | 97.339 | 100.62 | met on the schematic |
