@@ -73,7 +73,7 @@ restart: model_runs
 model_plots: model_runs
 	$(PYTHON) bench/plot_model.py --out doc $(MODEL_BLOCKS)
 
-# whole start-up on transistors at typical against the model's curve (about 35 minutes on one core)
+# whole start-up on transistors at typical against the model's curve (about 28 minutes on one core)
 transistor_startup: deps rtl merged
 	signoff sim signoff/transistor_startup.toml startup --corner typical --samples 0 -j 1 --out $(BUILD)/startup
 	$(PYTHON) bench/plot_startup.py $(BUILD)/startup/spec/startup/typical doc/startup_transistors.png

@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - Start-up spread fails by construction. With the resistor and MIM high at the slow corners, Rn at a moderate gm falls to about 0.8 of typical, the growth time rises by a quarter, and slow over typical comes out near 1.35 against 1.25.
      - serious
      - The amplifier runs at a boosted bias during start-up (boost pin, 11 to 13 mS), near the Rn ceiling where Rn moves 5 to 7% between corners. The steady bias serves power and the 400 ohm row. The ring delay is set by a poly resistor.
-     - Boost fingers built in xo_bias. amp_rn prints Rn at both bias levels (rn_ohm, rn_boost_ohm) at every corner. The goals startup_spread_high and startup_spread_low over the model bench's five corners, which prints the chirp length, injected current, growth and compression at each. Both goals are met with the regulator and 82 boost fingers (1.000 at fast_cold and 1.202 at fast_hot, CI run of commit 9f3c58a). Before the regulator the high one was missed at fast_hot (1.28), where the compression near the amplifier's swing limit set the start-up (design notes, Start-up spread at the fast corners, and F4).
+     - Boost fingers built in xo_bias. amp_rn prints Rn at both bias levels (rn_ohm, rn_boost_ohm) at every corner. The goals startup_spread_high and startup_spread_low over the model bench's five corners, which prints the chirp length, injected current, growth and compression at each. Both goals are met with the regulator and 82 boost fingers (1.000 at fast_cold and 1.202 at fast_hot, CI run of commit a0d18b2). Before the regulator the high one was missed at fast_hot (1.28), where the compression near the amplifier's swing limit set the start-up (design notes, Start-up spread at the fast corners, and F4).
    * - R2
      - An inverter ring spreads 2.28 between slow_cold and fast_cold, so with a 3.3 bank the slow_cold top code lands near 24 MHz and chirp_top misses.
      - serious
@@ -81,7 +81,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - A wake about 1.3 ms after the last one finds about 37 uA still in the crystal, and the chirp can add its current in antiphase.
      - moderate
      - While en is low a switch of about 800 ohm damps the crystal across XIN and XOUT.
-     - Damping path built in xo_amp (poly resistor behind a switch). The project's row restart_off_time (ringdown bench, at most 400 us to fall to 2 uA from 0.525 mA, the most that the steady_amplitude_high row allows) gives 274 us at typical (CI run of commit 9f3c58a, R28).
+     - Damping path built in xo_amp (poly resistor behind a switch). The project's row restart_off_time (ringdown bench, at most 400 us to fall to 2 uA from 0.525 mA, the most that the steady_amplitude_high row allows) gives 274 us at typical (CI run of commit a0d18b2, R28).
    * - F1
      - After the driver released, the motional current grew 1.2% in 5 us at slow_hot and 11.5% at typical, against 17% and 20% from Rn at boost. XIN kept an unsettled level through the chirp because the feedback resistor opened before XIN reached the pair's trip point.
      - serious
@@ -91,7 +91,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - First-order start-up from the first cut: slow_hot at 1.31 of typical (12.2 against 21.6 uA injected, a 19.1 against 13.1 us chirp).
      - serious
      - Hand-over repaired (F1), the pair cut off from the driver (R20), the ring retuned so that the slow corners end their sweep sooner (ratio 3.1 and last code 9.4 MHz at slow_hot), and every term printed per corner.
-     - The first-order table per corner in the design notes, from the system runs named there. The crystal current at the chirp's end is 18.6 to 34.2 uA over the corners, 0.83 and 0.87 of typical at slow_cold and slow_hot (CI run of commit 811851c). The estimate gives 1.18 and 1.21 of typical there, above the 1.15 target, and signoff/pending lists it. The model has replaced the estimate (design notes, Start-up far longer than the first-order estimate): with the regulator its start-up is 93.5 to 112.4 us, and the spread is 1.000 to 1.202 of typical (CI run of commit 9f3c58a).
+     - The first-order table per corner in the design notes, from the system runs named there. The crystal current at the chirp's end is 18.6 to 34.2 uA over the corners, 0.83 and 0.87 of typical at slow_cold and slow_hot (CI run of commit 811851c). The estimate gives 1.18 and 1.21 of typical there, above the 1.15 target, and signoff/pending lists it. The model has replaced the estimate (design notes, Start-up far longer than the first-order estimate): with the regulator its start-up is 93.5 to 112.4 us, and the spread is 1.000 to 1.202 of typical (CI run of commit a0d18b2).
    * - F3
      - The whole-circuit run took 23 CPU minutes at typical, its time points set by ngspice forcing trtol to 1 for XSPICE decks.
      - serious
@@ -121,7 +121,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - With boost dropped at one fixed time in every run, the run without injection loses boost early and the speedup reads high.
      - serious
      - The run without injection keeps boost on until its own 90%.
-     - The model bench's run without injection keeps boost until its own 90% (noinj_us 348.7 to 426.8 us). speedup reads 3.38 to 4.17 over the corners, so speedup_stretch is met (CI run of commit 9f3c58a).
+     - The model bench's run without injection keeps boost until its own 90% (noinj_us 348.7 to 426.8 us). speedup reads 3.38 to 4.17 over the corners, so speedup_stretch is met (CI run of commit a0d18b2).
    * - R18
      - Ring units and bank units drawn as one array would cross two cells, each checked by LVS on its own.
      - moderate
@@ -161,12 +161,12 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - Three pfet_01v8 at l = 0.15 on pb leak enough at fast_hot to trim the mirror.
      - moderate
      - The three switches are pfet_01v8_hvt.
-     - amp_rn at fast_hot (Rn at boost 733.3 ohm with 82 boost fingers, CI run of commit 9f3c58a).
+     - amp_rn at fast_hot (Rn at boost 733.3 ohm with 82 boost fingers, CI run of commit a0d18b2).
    * - F4
      - The steady amplitude sat at the swing limit (1.05 to 1.35 mA), where the large-signal Rn has collapsed, so the last stretch to 90% took 80 to 185 us of a 226 to 303 us start-up. fast_hot's start-up was 1.28 of typical against the 1.25 goal and its speedup 2.0005.
      - serious
      - The amplitude regulator xo_alc holds the amplitude near 0.43 mA at typical, and the boost went from 41 to 82 fingers for the slow corners (about 515 uA at typical).
-     - The model bench in the CI run of commit 9f3c58a: start-up 93.5 to 112.4 us, spread 1.000 to 1.202 (goals 0.75 and 1.25), speedup 3.38 to 4.17, compression_us 3.0 to 19.9 us (budget 25). The architecture's budgets of 110 us and 1.20 are missed at fast_hot by 2.2% and 0.2% (design notes, Amplitude regulator).
+     - The model bench in the CI run of commit a0d18b2: start-up 93.5 to 112.4 us, spread 1.000 to 1.202 (goals 0.75 and 1.25), speedup 3.38 to 4.17, compression_us 3.0 to 19.9 us (budget 25). The architecture's budgets of 110 us and 1.20 are missed at fast_hot by 2.2% and 0.2% (design notes, Amplitude regulator).
    * - R26
      - bias_start passed a reference that never starts: its final current is leakage, nothing is outside 10% of it, and start_us read near zero.
      - moderate
@@ -181,27 +181,27 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - The ring-down and power benches started from uic with 1.3 mA in the crystal and xin and xout at 0 V, so the first cycles clamped through junctions that the circuit does not have.
      - moderate
      - Both start from the operating point, where a current source across Lm sets the arm current and is gone 1 ps later, so every node starts at its DC value. Power starts at the regulated 0.43 mA and runs 40 us, ring-down at 0.525 mA.
-     - steady_power 304.8 uW at typical (0.432 mA at the end of the run) and restart_off_time 274 us at typical (CI run of commit 9f3c58a).
+     - steady_power 304.8 uW at typical (0.432 mA at the end of the run) and restart_off_time 274 us at typical (CI run of commit a0d18b2).
    * - R29
      - A set level proportional to temperature moves 1.71 times over the range, and a detector of xin's voltage turns the MIM's 11.5% into motional current, high at the slow corners.
      - serious
      - xo_alc senses v(xin) - 0.16 v(xout) through MIM couplings (C0's share of the arm current taken out) against the step between a standard and a low-threshold nfet. The sense has w Cc Rs = 3.5, so it is mostly a voltage sense, not the current sense of the plan, and the level follows the MIM upward.
-     - amp_loop's steady_ma with the project's rows within 25% of 0.42 mA: 0.379 to 0.453 mA over the five corners (CI run of commit 9f3c58a), 0.405 to 0.435 mA at tt over supply and temperature and 0.354 to 0.486 mA over the crossings (make crossings). The current sense is not built and is listed in signoff/pending (xo_alc_current_sense).
+     - amp_loop's steady_ma with the project's rows within 25% of 0.42 mA: 0.379 to 0.453 mA over the five corners (CI run of commit a0d18b2), 0.405 to 0.435 mA at tt over supply and temperature and 0.354 to 0.486 mA over the crossings (make crossings). The current sense is not built and is listed in signoff/pending (xo_alc_current_sense).
    * - R30
      - The first budgets contradicted each other, and Rn - Rm at boost within 0.9 of typical cannot be reached at fast_hot.
      - serious
      - Budgets from the model: set level 0.3 to 0.45 mA at typical, boost raised for the slow corners only.
-     - amp_rn's Rn at boost: 871.7 ohm at typical, 860.9 and 839.6 at slow_cold and slow_hot (0.988 and 0.963 of typical), 806.2 at fast_cold and 733.3 at fast_hot at its own peak (CI run of commit 9f3c58a).
+     - amp_rn's Rn at boost: 871.7 ohm at typical, 860.9 and 839.6 at slow_cold and slow_hot (0.988 and 0.963 of typical), 806.2 at fast_cold and 733.3 at fast_hot at its own peak (CI run of commit a0d18b2).
    * - R31
      - During the chirp xin carries 148 to 279 mV of the driver's fundamental, which a detector reads as 0.8 to 1.3 of its level, so the filter would start cut when the driver releases.
      - serious
      - The filter and the shunt gate are clamped to ground while hold (drive_en) is high or en is low. xo_alc sits on xin and xout in the chirp bench and the driver's block deck.
-     - handover_growth at every corner in the system bench (CI run of commit 9f3c58a), and tests/test_blocks.py checks that every amplifier deck of the model holds the regulator.
+     - handover_growth at every corner in the system bench (CI run of commit a0d18b2), and tests/test_blocks.py checks that every amplifier deck of the model holds the regulator.
    * - R32
      - A stability row that starts from a settled regulator passes a filter 65 times too slow, and a short run can end before the level is reached.
      - serious
      - amp_loop starts with the crystal at 22 uA (5% of the level), boost high and the regulator at rest, releases boost at 160 us, and gives no figure when the level is not flat before the release and at the end.
-     - amplitude_stability: overshoot 9.5 to 15.9% over the five corners (limit 20), settle_us 170 to 188 us (CI run of commit 9f3c58a). The planted fault alc_reference_flavour (tests/faults) turns the threshold device into a standard nfet, and the row then fails. tests/test_amp_loop.py holds the envelope figures to known answers.
+     - amplitude_stability: overshoot 9.5 to 15.9% over the five corners (limit 20), settle_us 170 to 188 us (CI run of commit a0d18b2). The planted fault alc_reference_flavour (tests/faults) turns the threshold device into a standard nfet, and the row then fails. tests/test_amp_loop.py holds the envelope figures to known answers.
    * - R33
      - The model's Rn grid stepped 1.585 a point, 32 cycles each, so a regulator's knee fell inside one step.
      - serious
@@ -211,7 +211,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - amp_rn, frequency and power left xo_alc out, and the frequency grid started at 0.5 mA.
      - moderate
      - Every amplifier bench holds xo_alc; the frequency grid runs from 0.1 mA, its search keeps a bracket (design notes, Frequency bench search under the regulator), and the frequency run starts from the state run's nodes, the regulator's among them.
-     - negative_resistance 449.1 ohm at worst (slow_hot), frequency_shift 3.05 to 7.65 ppm, steady_power 304.8 uW (CI run of commit 9f3c58a).
+     - negative_resistance 449.1 ohm at worst (slow_hot), frequency_shift 3.05 to 7.65 ppm, steady_power 304.8 uW (CI run of commit a0d18b2).
    * - R35
      - The regulator adds amp_loop and a finer Rn grid to a CI run close to its CPU budget.
      - moderate

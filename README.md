@@ -21,7 +21,7 @@ The crystal is off chip. In the benches it is a model with Lm 11 mH, Cm 4 fF, Rm
 
 ## Results
 
-Every figure below comes from the CI run of commit 9f3c58a (`.ci/run` on a clean clone, 2026-12-24), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
+Every figure below comes from the CI run of commit a0d18b2 (`.ci/run` on a clean clone, 2026-12-24), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
@@ -59,11 +59,11 @@ The tests build the state machine, the drawn core (build/gds) and its extracted 
 
     make test
 
-Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1931 s (32.2 minutes) of wall time on 8 cores and 178 CPU minutes (user and system time of all its processes, read with /usr/bin/time -v), with nothing else running on the machine. The CPU budget is about 190 minutes. The largest shares are the five model runs and the five system runs (the ring sweep, about 4 CPU minutes a corner in each, the Rn grid of the model, 83 s a corner, and the whole-circuit run), the frequency bench (about 8 minutes at each of three corners), amp_loop (2.1 minutes a corner) and the planted faults (8.5 minutes of wall time, the two regulator faults rerunning amp_loop at the five corners each). Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
+Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1963 s (32.7 minutes) of wall time on 8 cores and 176 CPU minutes (user and system time of all its processes, read with /usr/bin/time -v), with nothing else running on the machine. The CPU budget is about 190 minutes. The largest shares are the five model runs and the five system runs (the ring sweep, about 4 CPU minutes a corner in each, the Rn grid of the model, 83 s a corner, and the whole-circuit run), the frequency bench (about 8 minutes at each of three corners), amp_loop (2.1 minutes a corner) and the planted faults (9.7 minutes of wall time, the two regulator faults rerunning amp_loop at the five corners each). Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
 
 `signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today naichirp.toml ends with SIGNOFF OPEN, because the row and the planted case listed in signoff/pending fail (chirp_step, and the fault alc_reference_flavour, which signoff does not count as caught because the bench gives no figure under it), and the four drawn cells' configurations end with SIGNOFF PASS.
 
-Some targets are run by hand, outside CI. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench, amp_loop among them, at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 20 minutes on 6 cores). `make cycles` sweeps the cycles setting through the model at typical (doc/cycles.md), `make restart` runs the restart case, `make model_plots` draws the datasheet's model plots, and `make transistor_startup` runs the whole start-up on transistors at typical against the model (about 35 minutes on one core). One bench alone at one corner runs as, for example, `signoff sim signoff/naichirp.toml model --corner slow_hot --samples 0 --out build/model_slow_hot`.
+Some targets are run by hand, outside CI. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench, amp_loop among them, at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 20 minutes on 6 cores). `make cycles` sweeps the cycles setting through the model at typical (doc/cycles.md), `make restart` runs the restart case, `make model_plots` draws the datasheet's model plots, and `make transistor_startup` runs the whole start-up on transistors at typical against the model (about 28 minutes on one core). One bench alone at one corner runs as, for example, `signoff sim signoff/naichirp.toml model --corner slow_hot --samples 0 --out build/model_slow_hot`.
 
 ## Layout of the repository
 

@@ -42,11 +42,11 @@ boost must be released 160 us after en rises, at every corner. The IP gives the 
 
 ### Start-up energy
 
-From en to the start-up time the IP draws about 111 nJ at typical: the chirp core's current over the chirp (0.81 mA for 12.6 us on vddc) and vdda at boost over the whole start-up (0.55 mA for 93 us: reference, amplifier and regulator). Over the corners it is 82 nJ (slow_cold, 1.62 V) to 205 nJ (fast_hot, 1.98 V). These are estimates from the figures of the CI run of commit 9f3c58a (system bench for the chirp, amp_rn for the boost currents, model for the times). They take vdda at its boost value until the start-up time, a little over what it draws once the regulator acts, and leave out the state machine's vddd.
+From en to the start-up time the IP draws about 111 nJ at typical: the chirp core's current over the chirp (0.81 mA for 12.6 us on vddc) and vdda at boost over the whole start-up (0.55 mA for 93 us: reference, amplifier and regulator). Over the corners it is 82 nJ (slow_cold, 1.62 V) to 205 nJ (fast_hot, 1.98 V). These are estimates from the figures of the CI run of commit a0d18b2 (system bench for the chirp, amp_rn for the boost currents, model for the times). They take vdda at its boost value until the start-up time, a little over what it draws once the regulator acts, and leave out the state machine's vddd.
 
 ### Minimum off time
 
-en must stay low for at least 0.4 ms between wakes. While en is low a damping path (a poly resistor behind a switch) across xin and xout empties the crystal, and a crystal at 0.525 mA (the most that the regulated level may be at any corner) falls to 2 uA in 268 to 291 us over the five corners (ring-down bench, CI run of commit 9f3c58a, schematic amplifier). A wake that comes earlier meets a crystal still ringing at an unknown phase.
+en must stay low for at least 0.4 ms between wakes. While en is low a damping path (a poly resistor behind a switch) across xin and xout empties the crystal, and a crystal at 0.525 mA (the most that the regulated level may be at any corner) falls to 2 uA in 268 to 291 us over the five corners (ring-down bench, CI run of commit a0d18b2, schematic amplifier). A wake that comes earlier meets a crystal still ringing at an unknown phase.
 
 ### Cycles setting
 
@@ -73,11 +73,11 @@ The IP is characterised with the crystal below, a bench model of a 24 MHz part. 
 | Drive level at the start-up's peak | 7.4 uW at most (fast_cold, 0.496 mA, 9.5% over its level) |
 | Drive level with boost held | 7.3 uW at most (fast_hot, 0.494 mA) |
 
-The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 with the amplitudes of the amplitude loop bench (amp_loop) in the CI run of commit 9f3c58a.
+The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 with the amplitudes of the amplitude loop bench (amp_loop) in the CI run of commit a0d18b2.
 
 ## Characteristics
 
-Every figure in this section comes from the CI run of commit 9f3c58a (`.ci/run` on a clean clone, 2026-12-23), taken from signoff's results table and the benches' logs of that run. Start-up figures come from the start-up model's bench at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
+Every figure in this section comes from the CI run of commit a0d18b2 (`.ci/run` on a clean clone, 2026-12-24), taken from signoff's results table and the benches' logs of that run. Start-up figures come from the start-up model's bench at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
 
 Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C, with the resistors and capacitors at their matching corner), and name the corner where they occur.
 
@@ -158,9 +158,9 @@ The start-up spread (1.000 to 1.202 of typical, goals 0.75 and 1.25), the speedu
 
 ![Whole circuit at typical](system_typical.png)
 
-The plot shows the whole circuit on transistors at typical with cycles = 1 (extracted core, schematic amplifier, reference and regulator, state machine in Icarus), from the typical system run of the CI run of commit 9f3c58a. The chirp crosses the crystal near code 22 and leaves 22.5 uA when done rises. The short dips in the code come at carries (31 to 32, for example), where the lower bits fall just before the next bit rises. `make run` runs the same simulation and draws build/run/system_typical.png.
+The plot shows the whole circuit on transistors at typical with cycles = 1 (extracted core, schematic amplifier, reference and regulator, state machine in Icarus), from the typical system run of the CI run of commit a0d18b2. The chirp crosses the crystal near code 22 and leaves 22.5 uA when done rises. The short dips in the code come at carries (31 to 32, for example), where the lower bits fall just before the next bit rises. `make run` runs the same simulation and draws build/run/system_typical.png.
 
-The whole start-up on transistors at typical, from power-up to 160 us with boost held, reaches 90% 95.5 us after rst_n rises, against 93.5 us in the model (`make transistor_startup`, outside CI, on the circuit of commit 9f3c58a). The plot below compares the two curves (bench/plot_startup.py).
+The whole start-up on transistors at typical, from power-up to 160 us with boost held, reaches 90% 95.5 us after rst_n rises, against 93.5 us in the model (`make transistor_startup`, outside CI, on the circuit of commit a0d18b2). The plot below compares the two curves (bench/plot_startup.py).
 
 ![Whole start-up, transistors against the model](startup_transistors.png)
 

@@ -250,7 +250,7 @@ The worst restart at fast_hot (304.7 us) stays inside the boost time. The cycles
 
 ## Whole start-up on transistors against the model
 
-`make transistor_startup` ran the whole circuit at typical from power-up to 160 us with boost held (N = 4, 200 ps maximum step), on the circuit of commit 0ec1187 with the regulator, 2026-12-23. The motional current, read as its peak in each 24 MHz period, stays above 90% of the model's steady amplitude (0.437 mA) from 95.5 us after rst_n rises. The model, from the block runs of the same command, gives 93.5 us from en, 2.1% sooner, within the 10% that the review asks (R36). The run before the regulator (commit 7163667) gave 247.6 us on transistors against 236.5 us in the model. The plot is doc/startup_transistors.png (bench/plot_startup.py). Its model curve was computed again from the same run's block figures after BOOST_TIME went from 335 to 160 us, so it shows the release at 160 us. The start-up time is the same either way.
+`make transistor_startup` ran the whole circuit at typical from power-up to 160 us with boost held (N = 4, 200 ps maximum step), on commit a0d18b2 with the regulator, 2026-12-24, in 27.7 minutes on one core. The motional current, read as its peak in each 24 MHz period, stays above 90% of the model's steady amplitude (0.437 mA) from 95.5 us after rst_n rises. The model, from the block runs of the same command, gives 93.5 us from en, 2.1% sooner, within the 10% that the review asks (R36). The run before the regulator (commit 7163667) gave 247.6 us on transistors against 236.5 us in the model. The plot is doc/startup_transistors.png (bench/plot_startup.py). Its model curve comes from the same run's block figures, with boost released at 160 us.
 
 ![Whole start-up, transistors and model](startup_transistors.png)
 
@@ -297,7 +297,7 @@ The plan asked for the arm current sensed through a MIM coupling capacitor into 
 
 ### Level, boost and start-up over the corners
 
-The figures below are from the CI run of commit 9f3c58a: amp_loop for the level, the overshoot and the settling, amp_rn for Rn at boost and the model bench for the start-up.
+The figures below are from the CI run of commit a0d18b2: amp_loop for the level, the overshoot and the settling, amp_rn for Rn at boost and the model bench for the start-up.
 
 | Corner | Level (mA) | Over typical | Boost held (mA) | Overshoot (%) | settle_us | Rn at boost (ohm) | Start-up (us) | compression_us | Speedup |
 |---|---|---|---|---|---|---|---|---|---|
@@ -315,7 +315,7 @@ At tt the level holds within 7.4% over supply and temperature: 0.435 mA at 1.62 
 
 At ss the level moves with temperature by 10.3% of the lower figure: 0.418 mA at slow_cold against 0.379 mA at slow_hot (passives high, CI), and 0.390 against 0.354 mA with the passives low (crossings). That is at the edge of the plan's 10% over supply and temperature at one process corner, read as highest over lowest, and inside it read as a band around the middle. At ff it moves 3.6 to 4.5%, and at tt 7.4%.
 
-The frequency bench's search, which drives the arm with a fixed amplitude and steps it until Rn meets Rm, ends near 0.50 mA at ss and ff at 1.62 V and -40 C (CI run of commit 9f3c58a, slow_hot and fast_hot runs), where amp_loop settles at 0.418 mA at ss (slow_cold). At tt the two agree within 1%. We have not found the cause; the driven runs step every 4 us, which may be short of the regulator's settling through amp_src's 80 pF at that corner. frequency_shift is read from the free-running run that follows the search, where the regulator acts on the amplitude.
+The frequency bench's search, which drives the arm with a fixed amplitude and steps it until Rn meets Rm, ends near 0.50 mA at ss and ff at 1.62 V and -40 C (CI run of commit a0d18b2, slow_hot and fast_hot runs), where amp_loop settles at 0.418 mA at ss (slow_cold). At tt the two agree within 1%. We have not found the cause; the driven runs step every 4 us, which may be short of the regulator's settling through amp_src's 80 pF at that corner. frequency_shift is read from the free-running run that follows the search, where the regulator acts on the amplitude.
 
 Below 0.7 of the level the regulator leaves the amplifier alone. amp_loop reads the regulator's ground current where the start-up first passes 0.7 of the level, against its rest value, and the gain is 0.18 to 0.34% of the amplifier's current over the corners (project's row regulator_quiet_below_knee, at most 2%). It counts the detector's own current as well, so the shunt takes less.
 
@@ -343,7 +343,7 @@ The cycles sweep at typical (doc/cycles.md, bench/model.py --cycles on the same 
 
 ### Planted faults of the regulator
 
-The first planted fault entered the threshold device xmf2 as a standard nfet. The pair then splits its tail evenly at rest, more than the set current reaches the filter, and the shunt takes the amplifier's whole current from the start (0.001 uA left in the amplifier against 559 uA in the regulator's ground at typical, in the fault run of the CI run of commit 0ec1187), so the crystal decays from its 22 uA start. amp_loop then gives no figure at any corner, as R32 asks of it, but signoff counts a fault as caught only when a row goes from pass to fail with a value, so the case stays in naichirp.toml as a listed miss (signoff/pending). The second, the xout divider's two capacitors swapped, leaves a regulator that settles, at 0.262 mA at typical and 0.232 to 0.272 mA over the five corners, and steady_amplitude_low catches it (CI run of commit 9f3c58a, faults check).
+The first planted fault entered the threshold device xmf2 as a standard nfet. The pair then splits its tail evenly at rest, more than the set current reaches the filter, and the shunt takes the amplifier's whole current from the start (0.001 uA left in the amplifier against 559 uA in the regulator's ground at typical, in the fault run of the CI run of commit 0ec1187), so the crystal decays from its 22 uA start. amp_loop then gives no figure at any corner, as R32 asks of it, but signoff counts a fault as caught only when a row goes from pass to fail with a value, so the case stays in naichirp.toml as a listed miss (signoff/pending). The second, the xout divider's two capacitors swapped, leaves a regulator that settles, at 0.262 mA at typical and 0.232 to 0.272 mA over the five corners, and steady_amplitude_low catches it (CI run of commit a0d18b2, faults check).
 
 ### First cut sensed xin alone
 
