@@ -3,7 +3,6 @@
 and the share of the amplifier's current that the regulator takes below its knee."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.spice import BenchError, crossings, print_figures, read_wrdata  # noqa: E402
+from model.spice import BenchError, crossings, print_figures, read_numbers, read_wrdata  # noqa: E402
 
 # The level is the median cycle amplitude over this last stretch of the run, and the run counts
 # as settled only if every cycle there is within FLAT of it.
@@ -95,10 +94,7 @@ def settled(ends, amplitudes, stop, where):
 
 def release_time(log_text):
     """Boost release that the deck printed as boost_release_us."""
-    found = re.findall(r"^boost_release_us\s*=\s*([-+0-9.eE]+)\s*$", log_text, re.M)
-    if not found:
-        raise BenchError("amp_loop: the deck printed no boost_release_us")
-    return float(found[-1]) * 1e-6
+    return read_numbers(log_text, ("boost_release_us",))["boost_release_us"] * 1e-6
 
 
 def main():
