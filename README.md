@@ -43,7 +43,7 @@ Every figure below comes from the CI run of commit a0d18b2 (`.ci/run` on a clean
 | chirp_step (project's own) | at most 3% | 2.08 | **3.16 (slow_hot), missed** | extracted core |
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | | 1.58 ns, 0.092 ns, 0 | stock OpenROAD flow, slow and fast Liberty, 5% derate |
 
-The whole start-up on transistors at typical (`make transistor_startup`, outside CI) reaches 90% at 95.5 us, against 93.5 us in the model. The rest of the figures, the operating states, the boost time, the start-up energy, the minimum off time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). One row is missed and stands in signoff/pending with three recorded attempts (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%. signoff/pending also lists the regulator's sense, which reads xin's voltage and not the coupling capacitor's current that its plan asks for. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each), and four of the five planted faults of naichirp.toml are caught. The fifth, a regulator whose threshold device is the wrong flavour, leaves the bench with no figure, which signoff does not count as caught, and it stands in signoff/pending as a listed miss.
+The whole start-up on transistors at typical (`make transistor_startup` on commit a0d18b2, outside CI) reaches 90% at 95.5 us, against 93.5 us in the model. The rest of the figures, the operating states, the boost time, the start-up energy, the minimum off time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). One row is missed and stands in signoff/pending with three recorded attempts (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%. signoff/pending also lists the regulator's sense, which reads xin's voltage and not the coupling capacitor's current that its plan asks for. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each), and four of the five planted faults of naichirp.toml are caught. The fifth, a regulator whose threshold device is the wrong flavour, leaves the bench with no figure, which signoff does not count as caught, and it stands in signoff/pending as a listed miss.
 
 ![Start-up with and without injection](doc/startup_corners.png)
 
