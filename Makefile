@@ -6,7 +6,7 @@ FSM_VVP := $(BUILD)/rtl/chirp_fsm.vvp
 PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 
-.PHONY: all deps rtl layout merged layout_png crossings run test model_runs cycles restart model_plots transistor_startup spec_table clean
+.PHONY: all deps rtl layout merged layout_png crossings run test startup_runs cycles restart model_plots transistor_startup spec_table clean
 
 all: rtl
 
@@ -47,36 +47,37 @@ $(FSM_VVP): rtl/chirp_fsm.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -s chirp_fsm -o $@ $<
 
-# whole circuit on transistors at the typical corner, with its waveform plot
+# start-up bench at the typical corner: the model, and the whole circuit on transistors to the
+# chirp's end with its waveform plot
 run: deps rtl merged
-	signoff sim signoff/naichirp.toml system --corner typical --samples 0 -j 1 --out $(BUILD)/run
-	$(PYTHON) bench/plot_system.py $(BUILD)/run/spec/system/typical/system_waves.txt $(BUILD)/run/system_typical.png
+	signoff sim signoff/naichirp.toml startup --corner typical --samples 0 -j 1 --out $(BUILD)/run
+	$(PYTHON) bench/plot_system.py $(BUILD)/run/spec/startup/typical/system_waves.txt $(BUILD)/run/system_typical.png
 
-# start-up model at the five corners, its block runs kept for the sweeps and plots below
-MODEL_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
-MODEL_BLOCKS := $(foreach corner,$(MODEL_CORNERS),$(BUILD)/model/spec/model/$(corner)/blocks/blocks.json)
-model_runs: deps rtl merged
-	signoff sim signoff/naichirp.toml model --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 \
-	  -j $(JOBS) --out $(BUILD)/model
+# start-up bench at the five corners, its block runs kept for the sweeps and plots below
+STARTUP_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+STARTUP_BLOCKS := $(foreach corner,$(STARTUP_CORNERS),$(BUILD)/startup/spec/startup/$(corner)/blocks/blocks.json)
+startup_runs: deps rtl merged
+	signoff sim signoff/naichirp.toml startup --corner $(subst $(eval) ,$(comma),$(STARTUP_CORNERS)) --samples 0 \
+	  -j $(JOBS) --out $(BUILD)/startup
 
 # every cycles setting at typical, written to doc/cycles.md
-cycles: model_runs
+cycles: startup_runs
 	{ echo "# Start-up against the cycles setting"; echo; \
-	  echo "Written by make cycles (bench/model.py --cycles) from the model bench's block runs at typical."; echo; \
-	  $(PYTHON) bench/model.py --cycles $(BUILD)/model/spec/model/typical/blocks/blocks.json; } > doc/cycles.md
+	  echo "Written by make cycles (bench/startup.py --cycles) from the startup bench's block runs at typical."; echo; \
+	  $(PYTHON) bench/startup.py --cycles $(BUILD)/startup/spec/startup/typical/blocks/blocks.json; } > doc/cycles.md
 
 # restart from a crystal still ringing at 2 uA, every phase, five corners
-restart: model_runs
-	$(PYTHON) bench/model.py --restart $(MODEL_BLOCKS)
+restart: startup_runs
+	$(PYTHON) bench/startup.py --restart $(STARTUP_BLOCKS)
 
 # the datasheet's model plots
-model_plots: model_runs
-	$(PYTHON) bench/plot_model.py --out doc $(MODEL_BLOCKS)
+model_plots: startup_runs
+	$(PYTHON) bench/plot_model.py --out doc $(STARTUP_BLOCKS)
 
 # whole start-up on transistors at typical against the model's curve (about 28 minutes on one core)
 transistor_startup: deps rtl merged
-	signoff sim signoff/transistor_startup.toml startup --corner typical --samples 0 -j 1 --out $(BUILD)/startup
-	$(PYTHON) bench/plot_startup.py $(BUILD)/startup/spec/startup/typical doc/startup_transistors.png
+	signoff sim signoff/transistor_startup.toml full_startup --corner typical --samples 0 -j 1 --out $(BUILD)/full_startup
+	$(PYTHON) bench/plot_startup.py $(BUILD)/full_startup/spec/full_startup/typical doc/startup_transistors.png
 
 # signoff's results table of the last make test, kept for the datasheet
 spec_table:

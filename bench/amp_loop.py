@@ -12,9 +12,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model.spice import BenchError, crossings, print_figures, read_numbers, read_wrdata  # noqa: E402
 
-# The level is the median cycle amplitude over this last stretch of the run, and the run counts
-# as settled only if every cycle there is within FLAT of it.
-LEVEL_WINDOW = 10e-6
+# The level is the median cycle amplitude over the last LEVEL_WINDOW of the run. The run counts as
+# settled only if every cycle in that window, and in the one before the boost release, is within
+# FLAT of its median.
+LEVEL_WINDOW = 20e-6
 FLAT = 0.01
 BAND = 0.05
 # The regulator's rest current is read over REST_WINDOW, early in the growth, and its take at
@@ -41,23 +42,29 @@ def cycle_amplitudes(time, current):
 
 
 def loop_figures(time, current, release):
-    """overshoot_pct, steady_ma and settle_us of one run whose boost falls at release (s).
+    """Figures of one run whose boost falls at release (s), and why any were left out (None if none).
 
-    No figure is given for a run whose amplitude still moves at the boost release or at its end,
-    since then no level was reached to hold it against."""
+    steady_ma is always given. overshoot_pct, settle_us and boost_ma need a level to hold the run
+    against, so they are left out when the amplitude still moves at the boost release or at the end."""
     ends, amplitudes = cycle_amplitudes(np.asarray(time, float), np.asarray(current, float))
     if not ends[0] + LEVEL_WINDOW < release < ends[-1] - LEVEL_WINDOW:
         raise BenchError("amp_loop: the boost release must leave a level window on either side")
-    boost = settled(ends, amplitudes, release, "before the boost release")
-    level = settled(ends, amplitudes, ends[-1], "at the end of the run")
+    level = window_level(ends, amplitudes, ends[-1])
+    figures = {"steady_ma": 1e3 * level}
+
+    for stop, where in ((release, "before the boost release"), (ends[-1], "at the end of the run")):
+        moved = window_spread(ends, amplitudes, stop)
+        if moved > FLAT:
+            return figures, f"the amplitude still moves by {moved:.1%} {where}"
+
     outside = np.nonzero(np.abs(amplitudes / level - 1) > BAND)[0]
     settle = ends[outside[-1]] if outside.size else ends[0]
-    return {
+    figures.update({
         "overshoot_pct": 100 * (amplitudes.max() / level - 1),
-        "steady_ma": 1e3 * level,
         "settle_us": 1e6 * (settle - time[0]),
-        "boost_ma": 1e3 * boost,
-    }
+        "boost_ma": 1e3 * window_level(ends, amplitudes, release),
+    })
+    return figures, None
 
 
 def knee_share(time, current, amp_supply, alc_supply, level):
@@ -83,13 +90,21 @@ def knee_share(time, current, amp_supply, alc_supply, level):
     return 100 * (float(np.mean(alc[near])) - float(np.mean(alc[rest]))) / amp_rest
 
 
-def settled(ends, amplitudes, stop, where):
-    """Median cycle amplitude over the level window that ends at stop, which must be flat."""
+def window_level(ends, amplitudes, stop):
+    """Median cycle amplitude over the level window that ends at stop."""
     window = (ends > stop - LEVEL_WINDOW) & (ends <= stop)
+    if not window.any():
+        raise BenchError("amp_loop: no whole cycle in a level window")
     level = float(np.median(amplitudes[window]))
-    if level <= 0 or np.max(np.abs(amplitudes[window] / level - 1)) > FLAT:
-        raise BenchError(f"amp_loop: the amplitude still moves by more than {FLAT:.0%} {where}")
+    if level <= 0:
+        raise BenchError("amp_loop: no amplitude in a level window")
     return level
+
+
+def window_spread(ends, amplitudes, stop):
+    """Largest relative distance of a cycle in the level window that ends at stop from its median."""
+    window = (ends > stop - LEVEL_WINDOW) & (ends <= stop)
+    return float(np.max(np.abs(amplitudes[window] / window_level(ends, amplitudes, stop) - 1)))
 
 
 def release_time(log_text):
@@ -97,19 +112,30 @@ def release_time(log_text):
     return read_numbers(log_text, ("boost_release_us",))["boost_release_us"] * 1e-6
 
 
-def main():
-    folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
+def main(arguments):
+    folder = Path(arguments[0] if arguments else os.environ.get("SIGNOFF_DIR", "."))
     try:
         release = release_time((folder / "run.log").read_text())
         time, (current, amp_supply, alc_supply) = read_wrdata(folder / "amp_loop_current.txt", 3)
-        figures = loop_figures(time, current, release)
-        figures["knee_shunt_pct"] = knee_share(time, current, amp_supply, alc_supply, figures["steady_ma"] * 1e-3)
+        figures, left_out = loop_figures(time, current, release)
     except (BenchError, OSError) as error:
         print(f"amp_loop: {error}", file=sys.stderr)
         return 1
+
+    # A run that never settles exits 0 with its level alone. The rows on the left-out figures then
+    # fail as missing, while the steady_amplitude rows still judge the run.
+    if left_out:
+        print(f"amp_loop: overshoot_pct, settle_us, boost_ma and knee_shunt_pct left out because {left_out}",
+              file=sys.stderr)
+    else:
+        try:
+            figures["knee_shunt_pct"] = knee_share(time, current, amp_supply, alc_supply,
+                                                   figures["steady_ma"] * 1e-3)
+        except BenchError as error:
+            print(f"{error}, so knee_shunt_pct is left out", file=sys.stderr)
     print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

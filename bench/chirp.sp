@@ -45,15 +45,38 @@ cw_clk clk 0 5f
 
 .control
 save v(clk) v(mid) vcore#branch
+
+* Stop one divided period after the first rise past 185 ns. Every resume checks the time
+* first, because a resume after 530 ns starts the whole analysis again.
+stop when time > 185n
 tran 50p 530n 0 100p
 let half = v(mid)[0]
+let rises = 0
+repeat 4
+  let run_end = time[length(time) - 1]
+  if rises < 2 and run_end < 529.9n
+    delete all
+    if v(clk)[length(time) - 1] < half
+      stop when v(clk) > $&half
+      let rises = rises + 1
+    else
+      stop when v(clk) < $&half
+    end
+    resume
+  end
+end
 
-* chirp core supply while the driver runs, drawn current positive
-meas tran core_avg avg vcore#branch from=2.5n to=530n
-let vddc_chirp_ua = -core_avg * 1e6
-echo "vddc_chirp_ua = $&vddc_chirp_ua"
+* 1 ns past the last edge
+let run_end = time[length(time) - 1]
+if run_end < 529n
+  let run_end = run_end + 1n
+  delete all
+  stop when time > $&run_end
+  resume
+end
+let run_end = time[length(time) - 1]
 
-* two divided periods at each code
+* two divided periods at code 0, one at code 63
 let t0a = 0
 let t0b = 0
 let t63a = 0
@@ -61,7 +84,13 @@ let t63b = 0
 meas tran t0a when v(clk)=$&half rise=1 td=30n
 meas tran t0b when v(clk)=$&half rise=3 td=30n
 meas tran t63a when v(clk)=$&half rise=1 td=185n
-meas tran t63b when v(clk)=$&half rise=3 td=185n
+meas tran t63b when v(clk)=$&half rise=2 td=185n
+
+* chirp core supply while the driver runs, drawn current positive, from enable to the
+* run's end: both codes, time-weighted
+meas tran core_avg avg vcore#branch from=2.5n to=$&run_end
+let vddc_chirp_ua = -core_avg * 1e6
+echo "vddc_chirp_ua = $&vddc_chirp_ua"
 
 * a window that did not close prints nothing
 if t0b < 125n and t0b > t0a
@@ -69,11 +98,11 @@ if t0b < 125n and t0b > t0a
   echo "top_mhz = $&top_mhz"
 end
 if t63b > t63a
-  let bottom_mhz = 2 / (t63b - t63a) / 1e6
+  let bottom_mhz = 1 / (t63b - t63a) / 1e6
   echo "bottom_mhz = $&bottom_mhz"
 end
 if t0b < 125n and t0b > t0a and t63b > t63a
-  let ratio = (t63b - t63a) / (t0b - t0a)
+  let ratio = 2 * (t63b - t63a) / (t0b - t0a)
   echo "ratio = $&ratio"
 end
 .endc

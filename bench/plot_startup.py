@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole start-up on transistors against the model's curve, from a run of bench/system.py --full."""
+"""Whole start-up on transistors against the model's curve, from a run of bench/startup.py --full."""
 
 import sys
 from pathlib import Path
@@ -18,7 +18,7 @@ def load_curve(path):
     """Time (us) and current (uA) columns of one of the bench's savetxt files."""
     path = Path(path)
     if not path.is_file():
-        raise PlotError(f"{path}: missing; run bench/system.py --full (make transistor_startup) first")
+        raise PlotError(f"{path}: missing; run bench/startup.py --full (make transistor_startup) first")
     try:
         table = np.loadtxt(path, ndmin=2)
     except ValueError as error:

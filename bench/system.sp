@@ -50,8 +50,8 @@ resume
 meas tran drive_on when v(xdut.drive_en)=0.9 rise=1
 meas tran drive_off when v(xdut.drive_en)=0.9 fall=1
 meas tran done_at when v(done)=0.9 rise=1
-let chirp_us = (drive_off - drive_on) * 1e6
-echo "chirp_us = $&chirp_us"
+let circuit_chirp_us = (drive_off - drive_on) * 1e6
+echo "circuit_chirp_us = $&circuit_chirp_us"
 
 * Motional current amplitude over three crystal cycles, taken just after drive_en falls.
 * Under drive the arm also carries the forced current at the last code's frequency and its

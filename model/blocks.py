@@ -13,7 +13,7 @@ import numpy as np
 
 from model.spice import (BenchError, arm_impedance, corner, crossings, crystal_values, deck_head,
                          fundamental, kit_cells, ngspice, print_figures, read_wrdata)
-from model.startup import Amplifier, Source
+from model.startup import Amplifier
 
 DRIVE_HZ = 24e6
 PERIOD = 1 / DRIVE_HZ
@@ -567,10 +567,10 @@ def number_text(text):
         return math.nan
 
 
-def run_beside_ring(folder, others):
-    """The ring sweep, the long run, with others(vdd, temp, folder) beside it, in folder.
+def measure(folder: Path) -> Blocks:
+    """Every block figure of the model at the corner of the current signoff run, run in folder.
 
-    Returns the corner, the ring's frequencies and what others returned."""
+    The ring sweep is the long run, so the driver, Rn and noise runs go beside it one at a time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run = corner()
@@ -578,29 +578,13 @@ def run_beside_ring(folder, others):
     kit_cells(CELLS, folder)
     with ThreadPoolExecutor(max_workers=2) as pool:
         ring = pool.submit(ring_sweep, vdd, temp, folder)
-        rest = pool.submit(others, vdd, temp, folder)
-        return run, ring.result(), rest.result()
-
-
-def measure(folder: Path) -> Blocks:
-    """Every block figure of the model at the corner of the current signoff run, run in folder."""
-    # the other runs go beside the ring sweep one at a time
-    run, ring_hz, others = run_beside_ring(folder, lambda vdd, temp, where: (
-        driver_source(vdd, temp, where), amplifier_rn(vdd, temp, where), amplifier_noise(vdd, temp, where)))
-    (v1, k, impedance), ((rn_boost, x_boost), (rn_steady, x_steady)), (noise_boost, noise_steady) = others
-    return Blocks(corner=run["name"], temp=run["temp"], ring_hz=ring_hz, v1=v1, k=k, rd=impedance.real,
+        others = pool.submit(lambda: (driver_source(vdd, temp, folder), amplifier_rn(vdd, temp, folder),
+                                      amplifier_noise(vdd, temp, folder)))
+        ring_hz, ((v1, k, impedance), ((rn_boost, x_boost), (rn_steady, x_steady)),
+                  (noise_boost, noise_steady)) = ring.result(), others.result()
+    return Blocks(corner=run["name"], temp=temp, ring_hz=ring_hz, v1=v1, k=k, rd=impedance.real,
                   x_drive=impedance.imag, amplitudes=np.array(AMPLITUDES), rn_boost=rn_boost, x_boost=x_boost,
                   rn_steady=rn_steady, x_steady=x_steady, noise_boost=noise_boost, noise_steady=noise_steady)
-
-
-def measure_chirp(folder: Path):
-    """The ring sweep and the driver alone, run in folder: what the chirp's part of the model takes.
-
-    The system bench compares the model with the whole circuit at the chirp's end only, so it
-    leaves out the amplifier's Rn grid and noise runs. Returns ring_hz and the drive as the
-    model's Source."""
-    _, ring_hz, (v1, k, impedance) = run_beside_ring(folder, driver_source)
-    return ring_hz, Source(v1, k, impedance.real, impedance.imag)
 
 
 def measure_in_run(run_folder):

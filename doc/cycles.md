@@ -1,6 +1,6 @@
 # Start-up against the cycles setting
 
-Written by make cycles (bench/model.py --cycles) from the model bench's block runs at typical.
+Written by make cycles (bench/startup.py --cycles) from the startup bench's block runs at typical.
 
 | Corner | cycles | N | Chirp (us) | Injected (uA) | Start-up, boost held (us) | Start-up (us) | Without injection (us) | Speedup |
 |---|---|---|---|---|---|---|---|---|
