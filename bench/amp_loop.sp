@@ -11,15 +11,12 @@ vss vss 0 0
 vss_amp vss_amp 0 0
 vss_alc vss_alc 0 0
 
-* control pins through kit buffers; boost falls at 160 us
-ven en_drv 0 {vdd}
-ren en_drv en_in 1k
-xben en_in 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
+* boost through a kit buffer, falling at 160 us; en and hold are tied through 1 kohm
 vboost boost_drv 0 pwl(0 {vdd} 160u {vdd} 160.2u 0)
 rboost boost_drv boost_in 1k
 xbboost boost_in 0 0 vdda vdda boost sky130_fd_sc_hd__buf_2
-rhold hold_in 0 1k
-xbhold hold_in 0 0 vdda vdda hold sky130_fd_sc_hd__buf_2
+ren vdda en 1k
+rhold hold 0 1k
 
 xbias vdda vss en boost amp_src alc_bias xo_bias
 xamp vdda vss_amp amp_src xin xout en hold xo_amp
@@ -30,9 +27,11 @@ xq xin xout crystal
 * the 0.43 mA level at typical. It is gone 1 ps into the run.
 iinit xq.m1 xin pwl(0 22u 1p 0)
 
+.option klu
+
 .control
 save i(l.xq.lm) i(vss_amp) i(vss_alc)
-tran 1n 290u 0 1n
+tran 1n 260u 0 1n
 wrdata amp_loop_current.txt i(l.xq.lm) i(vss_amp) i(vss_alc)
 echo "boost_release_us = 160"
 rusage all

@@ -43,6 +43,8 @@ xalc vdda 0 amp_on enable xin xout alc_bias amp_src xo_alc
 xq xin xout crystal
 cw_clk clk 0 5f
 
+.option klu
+
 .control
 save v(clk) v(mid) vcore#branch
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Start-up at one corner: the model from that corner's block runs, and the whole circuit to the chirp's end.
 
-As a signoff bench it runs the block simulations and the whole circuit side by side, then prints
+As a signoff bench it runs the block simulations one after another beside the whole circuit, then prints
 the model's figures, the whole circuit's and their agreement. With --full it runs the whole
 start-up on transistors instead (outside CI). Given recorded block files (blocks.json of earlier
 runs) it sweeps the cycles setting or runs the restart case."""
@@ -99,6 +99,7 @@ def deck(run, folder, body):
         f".param vdd={run['vdd']}",
         f".temp {run['temp']}",
         f".option temp={run['temp']}",
+        ".option klu",
         f'.include "{run["netlist"]}"',
         f'.include "{cells}"',
         f'.include "{CRYSTAL}"',

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases C1 and C2, and the first cut's own figures gave a second round, F1 to F3 and R13 to R25. A third round came after the model, the drawn core and the flow: F4 from a clean CI run's figures, R26 to R28 from a reading of the netlists and benches, and R29 to R36 from a reviewer who worked the revised plan with an ideal regulator on CI's figures. The table keeps each case, its severity, the fix taken, and the run or test that covers it today. "Not covered yet" means exactly that: no run in the project shows the fix at work so far.
+The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand and reported only faults that they could show. A second reading of the plan added cases C1 and C2, and the first cut's own figures gave a second round, F1 to F3 and R13 to R25. A third round came after the model, the drawn core and the flow: F4 from a clean CI run's figures, R26 to R28 from a reading of the netlists and benches, and R29 to R36 from a reviewer who worked the revised plan with an ideal regulator on CI's figures. A fourth round read the regulator as built, with a clean CI run's waveforms (R37 to R46 and F5), and a fifth read the revised plan for the regulator and the clock output before any of it was built (P1 to P10). The table keeps each case, its severity, the fix taken, and the run or test that covers it today. "Not covered yet" means exactly that: no run in the project shows the fix at work so far.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - Start-up spread fails by construction. With the resistor and MIM high at the slow corners, Rn at a moderate gm falls to about 0.8 of typical, the growth time rises by a quarter, and slow over typical comes out near 1.35 against 1.25.
      - serious
      - The amplifier runs at a boosted bias during start-up (boost pin, 11 to 13 mS), near the Rn ceiling where Rn moves 5 to 7% between corners. The steady bias serves power and the 400 ohm row. The ring delay is set by a poly resistor.
-     - Boost fingers built in xo_bias. amp_rn prints Rn at both bias levels (rn_ohm, rn_boost_ohm) at every corner. The goals startup_spread_high and startup_spread_low over the model bench's five corners, which prints the chirp length, injected current, growth and compression at each. Both goals are met with the regulator and 82 boost fingers (1.000 at fast_cold and 1.202 at fast_hot, CI run of commit a0d18b2). Before the regulator the high one was missed at fast_hot (1.28), where the compression near the amplifier's swing limit set the start-up (design notes, Start-up spread at the fast corners, and F4).
+     - Boost fingers built in xo_bias. amp_rn prints Rn at both bias levels (rn_ohm, rn_boost_ohm) at every corner. The goals startup_spread_high and startup_spread_low over the startup bench's five corners, which prints the chirp length, injected current, growth and compression at each. Both goals are met with the regulator and 82 boost fingers (1.000 at fast_cold and 1.202 at fast_hot, CI run of commit a0d18b2). Before the regulator the high one was missed at fast_hot (1.28), where the compression near the amplifier's swing limit set the start-up (design notes, Start-up spread at the fast corners, and F4).
    * - R2
      - An inverter ring spreads 2.28 between slow_cold and fast_cold, so with a 3.3 bank the slow_cold top code lands near 24 MHz and chirp_top misses.
      - serious
@@ -31,7 +31,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - Supplies ramp with en already high and the state machine wakes in a random state. A state with done high stops its own clock, and drive_en with done holds XOUT at a rail.
      - serious
      - rst_n joins en in the asynchronous reset. drive_en and done are decoded from one state register.
-     - logic_reset (tb_reset, every register unknown at power-up with en high and rst_n low). The system bench ramps the supplies with en high and releases rst_n. chirp_fsm has one 2-bit state register, kept through synthesis.
+     - logic_reset (tb_reset, every register unknown at power-up with en high and rst_n low). The startup bench's whole-circuit run ramps the supplies with en high and releases rst_n. chirp_fsm has one 2-bit state register, kept through synthesis.
    * - R5
      - CPU time. The model bench was at least 14 minutes a corner and a 2-core CI could pass 120 minutes.
      - serious
@@ -41,7 +41,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - During the chirp the feedback resistor pulls XIN to the mean of XOUT, so after release gm is near zero for 1 to 2 us.
      - moderate
      - The feedback resistor is opened while the driver runs (hold = drive_en).
-     - The system bench prints crystal_5us_ua beside crystal_ua. The current grew at every corner, but by only 1.2% at slow_hot against 11.5% at typical, less than Rn at boost predicts (design notes, still open).
+     - The whole-circuit run (then the system bench, now the startup bench) prints crystal_5us_ua beside crystal_ua. The current grew at every corner, but by only 1.2% at slow_hot against 11.5% at typical, less than Rn at boost predicts (design notes, still open).
    * - R7
      - The injection formula overstated the drive (XIN floats, V1 falls with vddc, the driver's resistance adds to Rm).
      - moderate
@@ -76,7 +76,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - Start-up depends on when boost falls. A host that drops boost at the typical start-up time leaves the slow corner near 80% of its amplitude, and the rest of the growth at steady bias takes far longer than the start-up rows allow.
      - serious
      - One boost time: the slowest corner's time to 90% plus the host timer's tolerance. The model drops boost at that time at every corner and requires the amplitude to stay above 90%.
-     - The model bench releases boost at 160 us at every corner (BOOST_TIME, amp_loop's release, 42% over the slowest corner's time to 90% with boost held, 112.4 us at fast_hot) and takes the start-up as the time after which the amplitude stays above 90% (design notes, Amplitude regulator, Boost time, restart and cycles setting with the regulator). amp_loop releases boost at the same time on transistors at every corner.
+     - The startup bench's model releases boost at 160 us at every corner (BOOST_TIME, amp_loop's release, 42% over the slowest corner's time to 90% with boost held, 112.4 us at fast_hot) and takes the start-up as the time after which the amplitude stays above 90% (design notes, Amplitude regulator, Boost time, restart and cycles setting with the regulator). amp_loop releases boost at the same time on transistors at every corner.
    * - C2
      - A wake about 1.3 ms after the last one finds about 37 uA still in the crystal, and the chirp can add its current in antiphase.
      - moderate
@@ -86,7 +86,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - After the driver released, the motional current grew 1.2% in 5 us at slow_hot and 11.5% at typical, against 17% and 20% from Rn at boost. XIN kept an unsettled level through the chirp because the feedback resistor opened before XIN reached the pair's trip point.
      - serious
      - A full-size replica of the pair (input tied to output, on only while hold is high) holds XIN at the trip point through a transmission gate and a res_high_po_0p35 of l = 25 (22 to 30 kohm over the corners).
-     - The system bench prints growth_5us_pct, read from the fall of drive_en, and the project's row handover_growth holds it at 12% or more at every corner (lowest 14.2% at fast_hot, CI run of commit 811851c). The replica bench and the row handover_gm hold the pair's gm at hand-over at 90% of its own or more over 12 samples at slow_hot and fast_cold (lowest 97.1%).
+     - The startup bench prints growth_5us_pct, read from the fall of drive_en, and the project's row handover_growth holds it at 12% or more at every corner (lowest 14.2% at fast_hot, CI run of commit 811851c). The replica bench and the row handover_gm hold the pair's gm at hand-over at 90% of its own or more over 12 samples at slow_hot and fast_cold (lowest 97.1%).
    * - F2
      - First-order start-up from the first cut: slow_hot at 1.31 of typical (12.2 against 21.6 uA injected, a 19.1 against 13.1 us chirp).
      - serious
@@ -121,7 +121,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - With boost dropped at one fixed time in every run, the run without injection loses boost early and the speedup reads high.
      - serious
      - The run without injection keeps boost on until its own 90%.
-     - The model bench's run without injection keeps boost until its own 90% (noinj_us 348.7 to 426.8 us). speedup reads 3.38 to 4.17 over the corners, so speedup_stretch is met (CI run of commit a0d18b2).
+     - The model's run without injection keeps boost until its own 90% (noinj_us 348.7 to 426.8 us). speedup reads 3.38 to 4.17 over the corners, so speedup_stretch is met (CI run of commit a0d18b2).
    * - R18
      - Ring units and bank units drawn as one array would cross two cells, each checked by LVS on its own.
      - moderate
@@ -136,12 +136,12 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - While the driver runs, the pair's PMOS conducts between XOUT and amp_src's 80 pF, and the driver moves three to five times C2's charge on every edge. The chirp bench did not load XOUT with the amplifier.
      - serious
      - The pair's PMOS source and well move to their own node, with an 800 um switch from amp_src that opens while hold is high. The NMOS also needed a foot switch (design notes). The chirp bench loads XOUT and XIN with xo_bias and xo_amp as the whole circuit does.
-     - The chirp and system benches print vddc_chirp_ua: 826 uA at typical in the chirp bench, against 3231 uA with the first amplifier.
+     - The chirp and startup benches print vddc_chirp_ua: 826 uA at typical in the chirp bench, against 3231 uA with the first amplifier.
    * - R21
      - Tie hold to done instead of drive_en and the amplifier never takes over, while every row still passed.
      - serious
      - The growth after release gets a row.
-     - handover_growth in the system bench at every corner.
+     - handover_growth in the startup bench at every corner.
    * - R22
      - The chirp's third harmonic ends inside the crystal's band at the slow corners (last code near 8.5 MHz at slow_hot).
      - serious
@@ -196,7 +196,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - During the chirp xin carries 148 to 279 mV of the driver's fundamental, which a detector reads as 0.8 to 1.3 of its level, so the filter would start cut when the driver releases.
      - serious
      - The filter and the shunt gate are clamped to ground while hold (drive_en) is high or en is low. xo_alc sits on xin and xout in the chirp bench and the driver's block deck.
-     - handover_growth at every corner in the system bench (CI run of commit a0d18b2), and tests/test_blocks.py checks that every amplifier deck of the model holds the regulator.
+     - handover_growth at every corner in the system bench (CI run of commit a0d18b2), now the startup bench, and tests/test_blocks.py checks that every amplifier deck of the model holds the regulator.
    * - R32
      - A stability row that starts from a settled regulator passes a filter 65 times too slow, and a short run can end before the level is reached.
      - serious
@@ -222,3 +222,108 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - moderate
      - make transistor_startup runs again after the change.
      - The whole start-up on transistors at typical reaches 90% at 95.5 us, the model at 93.5 us (design notes, Whole start-up on transistors against the model).
+   * - R37
+     - The regulator's level rests on the threshold step between the standard and the low-threshold nfet. The kit's statistics move each flavour's threshold on its own, which no corner shows. The low-threshold nfet's global threshold alone at plus and minus 3 sigma moved the level to 0.339 and 0.513 mA at typical and to 0.249 mA at slow_hot, and at about 4.6 sigma the regulator takes the whole amplifier current at rest.
+     - serious
+     - A current sense with w Cc Rs at most 0.3, amplified by a ratio-set gain, against a flat threshold made of ratios and compared by a pair of one flavour.
+     - Not covered yet. The rebuilt regulator and its alc_threshold bench under each flavour's global threshold at plus and minus 3 sigma are still to come, and signoff/pending lists xo_alc_current_sense.
+   * - R38
+     - The filter's diode puts 300 to 840 kohm in series with its 200 kohm, so the pole sits at 1.5 to 3.4 us and not 0.9 us, and the model's grid hold and the frequency bench's settling rest on the wrong figure.
+     - serious
+     - The pole on a fixed resistor and capacitor, at most 1.5 us, measured by a bench whose figure the model and the frequency bench use.
+     - Not covered yet (alc_filter is not built).
+   * - R39
+     - The regulator shunts amp_src to ground, 138 of the 160 uA at typical, so steady power is 305 uW against the plan's 200 uW.
+     - moderate
+     - The control lowers the amplifier mirror's input, with a floor, and never shunts mirrored current.
+     - Not covered yet. steady_power (400 uW) is met at 305 uW; the project's 200 uW row comes with the rebuilt regulator.
+   * - R40
+     - overshoot_pct is mostly the boost step over the steady level, and the loop is proportional through the diode, so the level moves 8 to 15% with the shunt current.
+     - moderate
+     - amp_loop also prints boost_ma and loop_overshoot_pct, the peak over the level being approached. The locked row keeps its definition.
+     - boost_ma is printed (0.434 to 0.494 mA, CI run of commit a0d18b2). loop_overshoot_pct is not built yet.
+   * - R41
+     - At ss the level moves 10.3% with temperature, over the plan's 10%, and the notes called it the edge.
+     - moderate
+     - A miss is written as a miss, and the rebuilt threshold is flat over temperature.
+     - signoff/pending (xo_alc_current_sense) writes it as a miss. The rebuilt threshold is not covered yet.
+   * - R42
+     - Comments disagree with the measured figures: the tail current, the supply claim, the sense capacitor's share of the load, the shunt mirror's ratio, and m=4 copies that share one mismatch draw.
+     - moderate
+     - Comments follow measured figures, and devices whose mismatch matters are separate instances or use mult.
+     - Not covered yet. The comments of xo_alc are rewritten with the rebuilt regulator.
+   * - R43
+     - The datasheet's time from en to stay within 5% of the level is the 160 us boost release plus the settling after it, from a bench that starts at 22 uA with no chirp.
+     - moderate
+     - The row is named for what it is.
+     - The datasheet's amplitude regulation table gives the settling within 5% of the level counted from the boost release, and says that the bench starts at 5% of the level with no chirp (amp_loop's settle_us less the 160 us release, @@CIRUN@@).
+   * - R44
+     - No planted circuit fault moves a figure of the model any more, because ring_resistor_length now fails chirp_bottom.
+     - moderate
+     - One circuit fault aimed at a row of the model at one corner, so that it costs one startup run.
+     - The project row startup_budget holds startup.startup_us at typical to 110 us (93.5 us, @@CIRUN@@). The planted fault boost_switch_from_vdda (tests/faults) takes the boost fingers' transmission gate from vdda instead of pb, so the fingers never conduct. The model's Rn at boost falls from 870 to 574 ohm and its start-up at typical rises to 147.0 us, and the faults check counts it caught (@@CIRUN@@).
+   * - R45
+     - The planted alc_reference_flavour leaves amp_loop with no figure, and a row without a value does not count as caught, so a regulator that kills the oscillator was a listed miss.
+     - moderate
+     - amp_loop prints steady_ma, the amplitude over its last 20 us, whether or not the level was reached, and the overshoot and settling figures only when it was.
+     - Under alc_reference_flavour the crystal rings down and amp_loop prints 0.0097 mA at typical, and steady_amplitude_low catches the fault (@@CIRUN@@). tests/test_amp_loop.py holds the level of runs that never settle to known answers.
+   * - R46
+     - CI took 186 CPU minutes, over 95 minutes of wall time on 2 cores. The system and model benches ran the same ring sweep and driver twice a corner, and the two regulator faults rerun amp_loop at five corners each.
+     - moderate
+     - One startup bench per corner, which runs the block simulations once beside the whole circuit, the chirp bench's runs shortened, and a budget of 170 CPU minutes.
+     - The startup bench (bench/startup.py) replaces the system and model benches, and the locked rows read startup.*. The chirp bench stops one code-63 period after its settle, 38% less CPU a run. @@CPU@@ The regulator faults still rerun amp_loop at five corners.
+   * - F5
+     - The IP gives no clock and no ready flag, so the host holds boost for a fixed 160 us and squares XIN itself, and a part that starts in 93 us still costs 160 us of every wake.
+     - serious
+     - xo_clkout squares XIN, and ready rises at the level, opens a glitch-free gate on clk_out and ends boost inside the IP.
+     - Not covered yet. signoff/pending lists xo_clkout and xo_ready.
+   * - P1
+     - With w Cc Rs at most 0.3 the sense is about 50 mV, less than a pair's own transition, so a bare pair sets the level by its PTAT curve and at 125 C goes to its limit at zero amplitude.
+     - serious
+     - The sense is amplified by a ratio-set gain to at least 7 nUT at 125 C before the comparison.
+     - Not covered yet (the plan of the rebuilt regulator).
+   * - P2
+     - ready at 0.85 of the threshold fires at 0.75 to 0.80 of the settled level, because the proportional loop settles above its threshold's level.
+     - serious
+     - Two identical comparisons, ready on the full amplified sense and the regulator on a tap of it, with the droop held to 5% or removed.
+     - Not covered yet.
+   * - P3
+     - A floor at a small-signal Rn of 2 Rm sits on the regulated operating point at slow_hot, and a floor that tracks the reference holds fast_hot near 0.70 mA.
+     - serious
+     - The floor is at most 0.6 of the smallest regulated pair current, and its small-signal Rn stays above Rm.
+     - Not covered yet.
+   * - P4
+     - The amplifier mirror, the regulator's bias and the PTAT current all hang on the reference's own diode, so lowering the mirror's input lowers the threshold with it, a loop that latches at the floor.
+     - serious
+     - The amplifier and boost mirror get their own diode fed by a copy of the reference, and the control subtracts from that copy only.
+     - Not covered yet.
+   * - P5
+     - The plan's CPU lines add up to 181 to 226 minutes against 170, before a co-simulated amplitude loop with the squarer.
+     - serious
+     - Ready rows from a short run from 0.6 of the level, 8 mismatch samples a corner for the squarer, the chirp bench shortened, and a plan of 150 minutes.
+     - The chirp bench is shortened (R46). The ready and squarer benches are not built yet.
+   * - P6
+     - Steady power with the squarer comes to 200 to 225 uW against 200 uW.
+     - moderate
+     - A current budget for each block, printed by the power bench.
+     - Not covered yet.
+   * - P7
+     - ready ends boost, and at 0.8 of the level the rest of the growth runs at steady bias, 4 to 7 us later.
+     - moderate
+     - ready at 0.90 to 0.97 of the settled level, and the model releases boost at ready.
+     - Not covered yet.
+   * - P8
+     - With xo_ready driving boost, amp_loop's sequence no longer exists in the product.
+     - moderate
+     - amp_loop keeps the bench driving boost for the locked row, and a separate ready run has xo_ready drive it.
+     - Not covered yet.
+   * - P9
+     - A noise estimate from the spot density at 24 MHz reads about 10 dB too good for a zero-crossing stage, and a standard-threshold first stage sits in a dead band at ss, 1.62 V, -40 C.
+     - moderate
+     - Noise as jitter from the stage's band-integrated noise over its slope, a low-threshold first stage, and current and noise at every corner.
+     - Not covered yet.
+   * - P10
+     - en falling powers the squarer down and can cut the last clk_out pulse short, and ready is sticky if the amplitude later collapses.
+     - moderate
+     - The datasheet tells the host to stop using clk_out before lowering en, and states the sticky ready.
+     - Not covered yet.

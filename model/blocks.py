@@ -5,7 +5,6 @@ import math
 import os
 import re
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields
 from pathlib import Path
 
@@ -324,7 +323,7 @@ xq xin xout crystal
 
 def ring_deck(vdd, temp, starts, codes, stop, output):
     return "\n".join([
-        deck_head("chirp core, divided ring at every bank code", vdd, temp, options=""),
+        deck_head("chirp core, divided ring at every bank code", vdd, temp, options="klu"),
         chirp_core(vdd),
         bit_sources(starts, codes, stop, vdd),
         f"""
@@ -568,20 +567,16 @@ def number_text(text):
 
 
 def measure(folder: Path) -> Blocks:
-    """Every block figure of the model at the corner of the current signoff run, run in folder.
-
-    The ring sweep is the long run, so the driver, Rn and noise runs go beside it one at a time."""
+    """Every block figure of the model at the corner of the current signoff run, run in folder, one run at a time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     run = corner()
     vdd, temp = run["vdd"], run["temp"]
     kit_cells(CELLS, folder)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        ring = pool.submit(ring_sweep, vdd, temp, folder)
-        others = pool.submit(lambda: (driver_source(vdd, temp, folder), amplifier_rn(vdd, temp, folder),
-                                      amplifier_noise(vdd, temp, folder)))
-        ring_hz, ((v1, k, impedance), ((rn_boost, x_boost), (rn_steady, x_steady)),
-                  (noise_boost, noise_steady)) = ring.result(), others.result()
+    ring_hz = ring_sweep(vdd, temp, folder)
+    v1, k, impedance = driver_source(vdd, temp, folder)
+    (rn_boost, x_boost), (rn_steady, x_steady) = amplifier_rn(vdd, temp, folder)
+    noise_boost, noise_steady = amplifier_noise(vdd, temp, folder)
     return Blocks(corner=run["name"], temp=temp, ring_hz=ring_hz, v1=v1, k=k, rd=impedance.real,
                   x_drive=impedance.imag, amplitudes=np.array(AMPLITUDES), rn_boost=rn_boost, x_boost=x_boost,
                   rn_steady=rn_steady, x_steady=x_steady, noise_boost=noise_boost, noise_steady=noise_steady)

@@ -51,7 +51,7 @@ The whole start-up on transistors at typical (`make transistor_startup` on commi
 
 ## Commands
 
-The main job simulates the whole circuit on transistors at the typical corner (N = 4 cycles per code, the state machine co-simulated in Icarus inside ngspice) and leaves `build/run/system_typical.png`, the crystal's motional current, the bank code and done against time:
+The main job runs the startup bench at the typical corner. It simulates the blocks that feed the start-up model and runs the model, then simulates the whole circuit on transistors to the chirp's end (N = 4 cycles per code, the state machine co-simulated in Icarus inside ngspice). It prints the start-up time, the crystal current at the chirp's end and their agreement, and leaves `build/run/system_typical.png`, the crystal's motional current, the bank code and done against time:
 
     make run
 
@@ -63,7 +63,7 @@ Both install their Python packages (requirements.txt) with pip. The machine imag
 
 `signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today naichirp.toml ends with SIGNOFF OPEN, because the row and the planted case listed in signoff/pending fail (chirp_step, and the fault alc_reference_flavour, which signoff does not count as caught because the bench gives no figure under it), and the four drawn cells' configurations end with SIGNOFF PASS.
 
-Some targets are run by hand, outside CI. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench, amp_loop among them, at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 20 minutes on 6 cores). `make cycles` sweeps the cycles setting through the model at typical (doc/cycles.md), `make restart` runs the restart case, `make model_plots` draws the datasheet's model plots, and `make transistor_startup` runs the whole start-up on transistors at typical against the model (about 28 minutes on one core). One bench alone at one corner runs as, for example, `signoff sim signoff/naichirp.toml model --corner slow_hot --samples 0 --out build/model_slow_hot`.
+Some targets are run by hand, outside CI. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench, amp_loop among them, at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 20 minutes on 6 cores). `make cycles` sweeps the cycles setting through the model at typical (doc/cycles.md), `make restart` runs the restart case, `make model_plots` draws the datasheet's model plots, and `make transistor_startup` runs the whole start-up on transistors at typical against the model (about 28 minutes on one core). One bench alone at one corner runs as, for example, `signoff sim signoff/naichirp.toml startup --corner slow_hot --samples 0 --out build/startup_slow_hot`.
 
 ## Layout of the repository
 
@@ -71,7 +71,7 @@ Some targets are run by hand, outside CI. `make layout` writes the drawn core to
 |---|---|
 | design/ | One SPICE subcircuit a block (xo_bias, xo_amp, xo_alc, ring_osc, cap_bank, divider, inj_driver), the state machine's co-simulation wrapper chirp_ctrl, and the top level naichirp.spice |
 | rtl/ | chirp_fsm.sv and its Icarus testbenches |
-| bench/ | ngspice decks, the crystal model, the command benches (system, model, frequency), the amplitude loop's post step (amp_loop.py), the crossing table's generator and the plot scripts |
+| bench/ | ngspice decks, the crystal model, the command benches (startup, frequency), the amplitude loop's post step (amp_loop.py), the crossing table's generator and the plot scripts |
 | layout/ | chirp_core.py, which draws ring_osc, cap_bank, divider and inj_driver with klayout.db, merge_fingers.py, which merges the extracted netlists' parallel fingers, and plot_core.py for the picture |
 | model/ | The start-up model (startup.py), its block simulations (blocks.py) and the shared ngspice and measurement code (spice.py) |
 | flow/ | The stock OpenROAD flow of chirp_fsm (config.mk, SDC) and its timing script |

@@ -42,7 +42,7 @@ boost must be released 160 us after en rises, at every corner. The IP gives the 
 
 ### Start-up energy
 
-From en to the start-up time the IP draws about 111 nJ at typical: the chirp core's current over the chirp (0.81 mA for 12.6 us on vddc) and vdda at boost over the whole start-up (0.55 mA for 93 us: reference, amplifier and regulator). Over the corners it is 82 nJ (slow_cold, 1.62 V) to 205 nJ (fast_hot, 1.98 V). These are estimates from the figures of the CI run of commit a0d18b2 (system bench for the chirp, amp_rn for the boost currents, model for the times). They take vdda at its boost value until the start-up time, a little over what it draws once the regulator acts, and leave out the state machine's vddd.
+From en to the start-up time the IP draws about 111 nJ at typical: the chirp core's current over the chirp (0.81 mA for 12.6 us on vddc) and vdda at boost over the whole start-up (0.55 mA for 93 us: reference, amplifier and regulator). Over the corners it is 82 nJ (slow_cold, 1.62 V) to 205 nJ (fast_hot, 1.98 V). These are estimates from the figures of the CI run of commit a0d18b2 (the whole-circuit run for the chirp, amp_rn for the boost currents, the model for the times). They take vdda at its boost value until the start-up time, a little over what it draws once the regulator acts, and leave out the state machine's vddd.
 
 ### Minimum off time
 
@@ -54,7 +54,7 @@ The recommended setting is cycles = 1, which gives N = 4 divided-ring cycles per
 
 ![Start-up with and without injection at the five corners](startup_corners.png)
 
-The plot above shows the model's motional-current amplitude at the five corners, from the rising edge of en. The solid curves use the recommended setting and release boost at 160 us. The dashed curves start from the amplifier's own noise with no chirp and hold boost until their own 90%. The dots mark the start-up time of each curve. The chirp raises the current to 18 to 35 uA within the first 9 to 18 us. Growing from noise to the same current at the small-signal Rn at boost takes the amplifier about 270 to 320 us. `make model_plots` draws this plot and the two below from the model bench's block runs at each corner (bench/plot_model.py).
+The plot above shows the model's motional-current amplitude at the five corners, from the rising edge of en. The solid curves use the recommended setting and release boost at 160 us. The dashed curves start from the amplifier's own noise with no chirp and hold boost until their own 90%. The dots mark the start-up time of each curve. The chirp raises the current to 18 to 35 uA within the first 9 to 18 us. Growing from noise to the same current at the small-signal Rn at boost takes the amplifier about 270 to 320 us. `make model_plots` draws this plot and the two below from the startup bench's block runs at each corner (bench/plot_model.py).
 
 ## Crystal
 
@@ -104,14 +104,14 @@ The plot shows the amplifier's large-signal negative resistance against the moti
 
 ### Amplitude regulation (amp_loop bench)
 
-The amplitude loop bench runs the amplifier, reference and regulator with the crystal from 5% of the level, boost high and the regulator at rest, and releases boost at 160 us.
+The amplitude loop bench runs the amplifier, reference and regulator with the crystal from 5% of the level, boost high and the regulator at rest, and releases boost at 160 us. It starts at 22 uA with no chirp, so its times describe the loop and not the start-up, which the model gives above.
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
 | Regulated motional current amplitude | boost low | 0.379 (slow_hot) | 0.430 | 0.453 (fast_cold) | mA |
 | Amplitude with boost held | before the release | 0.434 (slow_hot) | 0.471 | 0.494 (fast_hot) | mA |
 | Peak over the regulated level during start-up | | 9.5 (fast_cold) | 10.8 | 15.9 (slow_hot) | % |
-| Time from en to stay within 5% of the level | boost released at 160 us | 169.7 (fast_cold) | 173.7 | 188.1 (slow_hot) | us |
+| Settling within 5% of the level after the boost release | counted from the release at 160 us | 9.7 (fast_cold) | 13.7 | 28.1 (slow_hot) | us |
 | Regulator's take below its knee | where the amplitude first reaches 0.7 of the level, in percent of the amplifier's current | 0.18 (slow_hot) | 0.29 | 0.34 (slow_cold) | % |
 | Regulator's own current | vdda | 20.6 (slow_cold) | 27.4 | 38.9 (fast_hot) | uA |
 

@@ -345,6 +345,8 @@ The cycles sweep at typical (doc/cycles.md, bench/model.py --cycles on the same 
 
 The first planted fault entered the threshold device xmf2 as a standard nfet. The pair then splits its tail evenly at rest, more than the set current reaches the filter, and the shunt takes the amplifier's whole current from the start (0.001 uA left in the amplifier against 559 uA in the regulator's ground at typical, in the fault run of the CI run of commit 0ec1187), so the crystal decays from its 22 uA start. amp_loop then gives no figure at any corner, as R32 asks of it, but signoff counts a fault as caught only when a row goes from pass to fail with a value, so the case stays in naichirp.toml as a listed miss (signoff/pending). The second, the xout divider's two capacitors swapped, leaves a regulator that settles, at 0.262 mA at typical and 0.232 to 0.272 mA over the five corners, and steady_amplitude_low catches it (CI run of commit a0d18b2, faults check).
 
+amp_loop now prints steady_ma, the median cycle amplitude over the run's last 20 us, whether or not the level was reached, and leaves out overshoot_pct, settle_us, boost_ma and knee_shunt_pct (saying so on stderr) when the amplitude still moves by more than 1% over the 20 us before the boost release or at the end. Under the threshold-flavour fault it prints 0.0097 mA at typical and 0.0098 mA at slow_hot, the crystal ringing down from 22 uA with a time constant near 2Lm/Rm, and steady_amplitude_low catches it (`signoff sim signoff/naichirp.toml amp_loop` on a patched copy, and the faults check of @@CIRUN@@). The level window was 10 us before. Over 20 us the clean runs at the five corners still count as settled (their cycles spread by 0.15 to 0.25%), and every figure agrees with the 10 us window to the printed digits.
+
 ### First cut sensed xin alone
 
 The first cut's pair compared v(xin) alone with the threshold. v(xout)/v(xin) is the pair's gain, which moves with its gm, so the level moved with the bias: in scratch runs at typical the amplitude with boost high overshot to about 0.66 mA before the filter caught it, and fell at the boost release. The 0.16 of xout through a MIM divider (0.08 to 0.42 pF) takes C0's share of the arm current out of the sense, and with it most of the dependence on gm. Those scratch runs were not kept.
@@ -352,3 +354,39 @@ The first cut's pair compared v(xin) alone with the threshold. v(xout)/v(xin) is
 ### Frequency bench search under the regulator
 
 With the regulator in the frequency bench, the search for the amplitude where Rn meets Rm failed at 1.62 V and -40 C: Rn falls from about 400 ohm to -5 ohm within a few percent of amplitude, where the regulator has cut the pair, and the secant steps on that flat negative stretch jumped to zero amplitude. The search now keeps a bracket, replaces a step that would leave its middle 80% by the bracket's geometric middle, halves the far end's distance from Rm when the same end moves twice (Illinois), and ends once Rn is within 10 ohm of Rm or the bracket is narrower than 1% of amplitude. 10 ohm of Rn - Rm moves the amplitude by 0.3% over the 6 us frequency run, and the free-running regulator there acts on what is left in any case. The grid now reaches down to 0.1 mA.
+
+## One startup bench
+
+The system and model benches each ran the ring sweep and the driver's block run at every corner, about 3.3 CPU minutes of repeated work a corner. The startup bench (bench/startup.py) now runs the block simulations once, in two threads, with the whole circuit in a third beside them. It then prints the model's figures at the recommended setting, the whole circuit's to the chirp's end and the model's short chirp against it (agreement_pct). At typical it took 13.4 CPU minutes (user 793 s, `signoff sim signoff/naichirp.toml startup --corner typical`, 8.9 minutes of wall time with other runs on the machine), and every figure came out as the two benches gave it (startup_us 93.482, crystal_ua 22.477, agreement_pct 7.47, growth_5us_pct 19.75). The long transistor run of `make transistor_startup` is the bench full_startup (bench/startup.py --full), so that two benches are not both called startup. The whole circuit's chirp length is printed as circuit_chirp_us, beside the model's chirp_us.
+
+Two cheaper ring sweeps were tried at typical and not taken, because each moves the model's input by more than the few CPU minutes are worth. One divided period a code instead of two (with 10% margin on the dwell) took 150 s against 178 s and moved the ring frequency by up to 0.25% (code 23). Leaving the amplifier, regulator and crystal off the driver took 137 s and moved it by up to 0.30% (code 5).
+
+## Model fault that crashed the model
+
+The first candidate for a circuit fault that moves the model exchanged boost and boostb on the boost fingers' transmission gate and clamp. The fingers then run at steady bias and not at boost, so the amplifier with boost held (27 fingers) levels off at 0.4376 mA, under 90% of the steady curve's 0.4932 mA. The model found no 90% within 5 ms with boost held and the bench gave no figure at all, which is no catch. The planted fault (boost_switch_from_vdda) takes the transmission gate's far side from vdda instead of pb, as in the clamp line beside it, so pbb sits at vdda at either level and the fingers never conduct, with the steady bias and the reference unchanged. The model's start-up at typical then rises from 93.5 to 147.0 us, with Rn at boost 574 ohm against 870 (model bench at typical on commit 9dbd4e8, the same model code as the startup bench). The row it fails, startup_budget, holds the start-up at typical to the plan's 110 us, so the faults check reruns one startup run. Note that the bench still gives no figure when a fault keeps the run with boost held from reaching 90%.
+
+## Chirp bench shortened
+
+The chirp bench ran 530 ns to fit two divided periods at code 63 in the worst phase at the slow corners. It now stops 1 ns after the first whole code-63 period that begins after its 185 ns settle, through ngspice's stop and resume, and reads bottom_mhz from that one period. top_mhz is unchanged. Against the old deck, bottom_mhz moved by 0.003 to 0.035% at four corners and by -0.30% at fast_cold, whose code-63 period jitters by about 0.2% from one period to the next at the 100 ps step, and by at most 0.054% over three fixed-seed samples at each of slow_hot and fast_cold (`signoff sim signoff/naichirp.toml chirp` at each corner, old and new deck). The period now closes for any code-63 frequency above 5.8 MHz, where the old deck needed about 8.7 MHz in the worst phase. A run takes 38% less ngspice CPU, about 11 s against 18 s. Every resume checks the time first, because a resume after the analysis has ended starts it again from zero. vddc_chirp_ua, a figure of the crossing table only, is now averaged from enable to the run's end (981 uA at typical, against 832 uA over the old 530 ns window), so it weighs code 0 more than before.
+
+## CI over its CPU budget after the merge
+
+The first CI run with the startup bench (commit 8f59587, `.ci/run` on a clean clone) was green but took 179.4 CPU minutes against 170, 33.1 minutes of wall time on 8 cores. The merge had saved about 3 CPU minutes a corner, and the planted boost fault adds one startup run (about 13 minutes). Three changes followed.
+
+KLU. Each deck of that CI run was run again alone with plain ngspice, with and without `.option klu`, two to eight at a time on the machine, and timed with /usr/bin/time:
+
+| Deck | CPU, default solver (s) | CPU, KLU (s) | Change |
+|---|---|---|---|
+| Ring sweep, typical | 244 | 211 | -14% |
+| Whole circuit, typical | 603 | 548 | -9% |
+| amp_loop, typical | 133 | 124 | -7% |
+| chirp, typical | 8.9 | 8.0 | -10% |
+| chirp, fast_cold sample 1 | 15.9 | 14.4 | -10% |
+| power, typical | 68.7 | 60.3 | -12% |
+| step, typical | 42.6 | 40.9 | -4% |
+
+The whole circuit gave crystal_ua 22.488 against 22.477 uA and growth_5us_pct 19.769 against 19.754%. The ring sweep, the whole circuit, amp_loop and the chirp bench now select KLU. The driver's block deck stopped with it at typical (timestep too small at 83 ns, at the enable inverter of one driver copy), so it keeps the default solver, as does the noise deck, which KLU breaks. With KLU the startup bench ran at all five corners and the chirp bench over its 48 mismatch samples. The model's figures moved by 0.5% at most: injected_ua 24.04 against 24.16 uA and startup_us 93.61 against 93.48 us at typical, and 112.57 against 112.37 us at fast_hot (`signoff sim signoff/naichirp.toml startup` at the five corners).
+
+amp_loop stops at 260 us instead of 290 us. CI's five runs cut at 250 us gave every figure within 0.15% of the whole run, and at 230 us slow_hot no longer counted as settled, so 260 us leaves 30 us of margin over the last corner to settle. en and hold are tied through 1 kohm instead of through kit buffers, as in the model's decks, because they never switch. At typical it took 110 s of CPU with the same figures to the printed digits (steady_ma 0.43019 mA, overshoot_pct 10.811, `signoff sim signoff/naichirp.toml amp_loop`).
+
+The startup bench ran three ngspice processes at a time, so that the five corners put about fifteen runs on 8 cores at the start of CI. The block runs now go one after another beside the whole circuit, which takes longer than all of them together.
