@@ -256,22 +256,22 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - The datasheet's time from en to stay within 5% of the level is the 160 us boost release plus the settling after it, from a bench that starts at 22 uA with no chirp.
      - moderate
      - The row is named for what it is.
-     - The datasheet's amplitude regulation table gives the settling within 5% of the level counted from the boost release, and says that the bench starts at 5% of the level with no chirp (amp_loop's settle_us less the 160 us release, @@CIRUN@@).
+     - The datasheet's amplitude regulation table gives the settling within 5% of the level counted from the boost release, and says that the bench starts at 5% of the level with no chirp (amp_loop's settle_us less the 160 us release, 9.7 to 28.1 us, CI run of commit 0602568).
    * - R44
      - No planted circuit fault moves a figure of the model any more, because ring_resistor_length now fails chirp_bottom.
      - moderate
      - One circuit fault aimed at a row of the model at one corner, so that it costs one startup run.
-     - The project row startup_budget holds startup.startup_us at typical to 110 us (93.5 us, @@CIRUN@@). The planted fault boost_switch_from_vdda (tests/faults) takes the boost fingers' transmission gate from vdda instead of pb, so the fingers never conduct. The model's Rn at boost falls from 870 to 574 ohm and its start-up at typical rises to 147.0 us, and the faults check counts it caught (@@CIRUN@@).
+     - The project row startup_budget holds startup.startup_us at typical to 110 us (93.6 us, CI run of commit 0602568). The planted fault boost_switch_from_vdda (tests/faults) takes the boost fingers' transmission gate from vdda instead of pb, so the fingers never conduct. The model's Rn at boost falls from 870 to 574 ohm and its start-up at typical rises to 147.7 us, and the faults check counts it caught (CI run of commit 0602568).
    * - R45
      - The planted alc_reference_flavour leaves amp_loop with no figure, and a row without a value does not count as caught, so a regulator that kills the oscillator was a listed miss.
      - moderate
      - amp_loop prints steady_ma, the amplitude over its last 20 us, whether or not the level was reached, and the overshoot and settling figures only when it was.
-     - Under alc_reference_flavour the crystal rings down and amp_loop prints 0.0097 mA at typical, and steady_amplitude_low catches the fault (@@CIRUN@@). tests/test_amp_loop.py holds the level of runs that never settle to known answers.
+     - Under alc_reference_flavour the crystal rings down and amp_loop prints 0.0087 to 0.0107 mA over the five corners, and steady_amplitude_low catches the fault (CI run of commit 0602568). tests/test_amp_loop.py holds the level of runs that never settle to known answers.
    * - R46
      - CI took 186 CPU minutes, over 95 minutes of wall time on 2 cores. The system and model benches ran the same ring sweep and driver twice a corner, and the two regulator faults rerun amp_loop at five corners each.
      - moderate
      - One startup bench per corner, which runs the block simulations once beside the whole circuit, the chirp bench's runs shortened, and a budget of 170 CPU minutes.
-     - The startup bench (bench/startup.py) replaces the system and model benches, and the locked rows read startup.*. The chirp bench stops one code-63 period after its settle, 38% less CPU a run. @@CPU@@ The regulator faults still rerun amp_loop at five corners.
+     - The startup bench (bench/startup.py) replaces the system and model benches, and the locked rows read startup.*. The chirp bench stops one code-63 period after its settle, 38% less CPU a run. KLU runs the four largest decks, and amp_loop stops at 260 us. CI took 166.0 CPU minutes and 27.5 minutes of wall time on 8 cores (CI run of commit 0602568, in the README). The regulator faults still rerun amp_loop at five corners.
    * - F5
      - The IP gives no clock and no ready flag, so the host holds boost for a fixed 160 us and squares XIN itself, and a part that starts in 93 us still costs 160 us of every wake.
      - serious

@@ -21,29 +21,30 @@ The crystal is off chip. In the benches it is a model with Lm 11 mH, Cm 4 fF, Rm
 
 ## Results
 
-Every figure below comes from the CI run of commit a0d18b2 (`.ci/run` on a clean clone, 2026-12-24), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
+Every figure below comes from the CI run of commit 0602568 (`.ci/run` on a clean clone, 2026-12-24), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
 | chirp_top, divided ring at code 0 | at least 28 MHz | 40.70 | 29.14 (slow_hot), 28.96 under mismatch | extracted core |
-| chirp_bottom, divided ring at code 63 | at most 20 MHz | 13.60 | 19.55 (fast_cold), 19.62 under mismatch | extracted core |
+| chirp_bottom, divided ring at code 63 | at most 20 MHz | 13.60 | 19.51 (fast_cold), 19.62 under mismatch | extracted core |
 | negative_resistance, steady bias | at least 400 ohm | 576 | 449 (slow_hot) | schematic |
 | frequency_shift over V and T | at most 20 ppm | 3.05 | 7.65 (fast_hot) | schematic |
 | steady_power, regulated amplitude | at most 400 uW | 305 | typical only | schematic |
 | powerdown_leakage | at most 1 uA | | 0.055 (fast_hot only) | extracted core |
 | amplitude_stability, overshoot over the regulated level | at most 20% | 10.8 | 15.9 (slow_hot) | schematic |
 | steady_amplitude_low and _high (project's own), regulated level | 0.315 to 0.525 mA | 0.430 | 0.379 (slow_hot), 0.453 (fast_cold) | schematic |
-| speedup, start-up without injection over with it | at least 2 | 3.73 | 3.38 (slow_cold) | model |
-| speedup_stretch | at least 3 (stretch) | 3.73 | 3.38 (slow_cold), met | model |
-| Start-up time, cycles = 1, boost released at 160 us | spread within 25% of typical | 93.5 us | 112.4 us (fast_hot), 1.202 of typical; low side 1.000 (fast_cold) | model |
-| model_agreement, crystal current at the chirp's end | at most 20% | 7.5 | 7.5 (typical) | model against whole circuit |
-| function, crystal current at the chirp's end, N = 4 | at least 10 uA | 22.48 | 18.77 (slow_cold) | whole circuit, extracted core |
+| speedup, start-up without injection over with it | at least 2 | 3.73 | 3.39 (slow_cold) | model |
+| speedup_stretch | at least 3 (stretch) | 3.73 | 3.39 (slow_cold), met | model |
+| Start-up time, cycles = 1, boost released at 160 us | spread within 25% of typical | 93.6 us | 112.6 us (fast_hot), 1.203 of typical; low side 0.994 (fast_cold) | model |
+| startup_budget (project's own), start-up at typical | at most 110 us | 93.6 us | typical only | model |
+| model_agreement, crystal current at the chirp's end | at most 20% | 6.9 | 6.9 (typical) | model against whole circuit |
+| function, crystal current at the chirp's end, N = 4 | at least 10 uA | 22.49 | 18.83 (slow_cold) | whole circuit, extracted core |
 | handover_growth (project's own) | at least 12% | 19.8 | 14.2 (fast_hot) | whole circuit, extracted core |
 | restart_off_time, from 0.525 mA to 2 uA | at most 400 us | 274 | 291 (slow_hot) | schematic |
 | chirp_step (project's own) | at most 3% | 2.08 | **3.16 (slow_hot), missed** | extracted core |
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | | 1.58 ns, 0.092 ns, 0 | stock OpenROAD flow, slow and fast Liberty, 5% derate |
 
-The whole start-up on transistors at typical (`make transistor_startup` on commit a0d18b2, outside CI) reaches 90% at 95.5 us, against 93.5 us in the model. The rest of the figures, the operating states, the boost time, the start-up energy, the minimum off time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). One row is missed and stands in signoff/pending with three recorded attempts (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%. signoff/pending also lists the regulator's sense, which reads xin's voltage and not the coupling capacitor's current that its plan asks for. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each), and four of the five planted faults of naichirp.toml are caught. The fifth, a regulator whose threshold device is the wrong flavour, leaves the bench with no figure, which signoff does not count as caught, and it stands in signoff/pending as a listed miss.
+The whole start-up on transistors at typical (`make transistor_startup` on commit a0d18b2, outside CI) reaches 90% at 95.5 us, against 93.5 us in the model. The rest of the figures, the operating states, the boost time, the start-up energy, the minimum off time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). One row is missed and stands in signoff/pending with three recorded attempts (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%. signoff/pending also lists the regulator's sense, which reads xin's voltage and not the coupling capacitor's current that its plan asks for, and the clock output and ready flag, which are not built yet. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each), and the six planted faults of naichirp.toml are all caught: a regulator threshold device of the wrong flavour (steady_amplitude_low, 0.0087 mA), the regulator's xout divider swapped (steady_amplitude_low, 0.233 mA), the boost fingers' switch fed from vdda (startup_budget, 147.7 us in the model), the driver's pull-up of the wrong flavour (powerdown_leakage), the ring's resistor length (chirp_bottom) and a short dwell in the state machine (logic_bench).
 
 ![Start-up with and without injection](doc/startup_corners.png)
 
@@ -59,9 +60,9 @@ The tests build the state machine, the drawn core (build/gds) and its extracted 
 
     make test
 
-Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1963 s (32.7 minutes) of wall time on 8 cores and 176 CPU minutes (user and system time of all its processes, read with /usr/bin/time -v), with nothing else running on the machine. The CPU budget is about 190 minutes. The largest shares are the five model runs and the five system runs (the ring sweep, about 4 CPU minutes a corner in each, the Rn grid of the model, 83 s a corner, and the whole-circuit run), the frequency bench (about 8 minutes at each of three corners), amp_loop (2.1 minutes a corner) and the planted faults (9.7 minutes of wall time, the two regulator faults rerunning amp_loop at the five corners each). Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
+Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1651 s (27.5 minutes) of wall time on 8 cores and 166.0 CPU minutes (user 9837 s and system 123 s of all its processes, read with /usr/bin/time -v), with nothing else running on the machine. The CPU budget is 170 minutes, so that a 2-core machine stays well inside CI's 120 minutes. The largest share is the startup bench, one run a corner and one more under the planted boost fault: 10.1 (fast_hot) to 14.7 (fast_cold) CPU minutes a corner, 62 minutes for the five, of which the whole-circuit run is about 9 and the ring sweep about 3.5 (`signoff sim signoff/naichirp.toml startup` at each corner on commit 0602568, five at a time on the machine). Then come the frequency bench (12 to 13 minutes of wall time at each of three corners), amp_loop (about 110 s a run, five runs and ten more under the two regulator faults), the chirp bench (53 runs and five under the ring fault, 8 to 15 s each after it was shortened from about 18 s) and the step bench (five runs of about a minute). The design notes (CI over its CPU budget after the merge) give what was trimmed to get here: the system and model benches merged into the startup bench, the chirp bench stopped one code-63 period after its settle, KLU in the four largest decks, and amp_loop stopped at 260 us. Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
 
-`signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today naichirp.toml ends with SIGNOFF OPEN, because the row and the planted case listed in signoff/pending fail (chirp_step, and the fault alc_reference_flavour, which signoff does not count as caught because the bench gives no figure under it), and the four drawn cells' configurations end with SIGNOFF PASS.
+`signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today naichirp.toml ends with SIGNOFF OPEN, because the row listed in signoff/pending fails (chirp_step), and the four drawn cells' configurations end with SIGNOFF PASS.
 
 Some targets are run by hand, outside CI. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench, amp_loop among them, at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 20 minutes on 6 cores). `make cycles` sweeps the cycles setting through the model at typical (doc/cycles.md), `make restart` runs the restart case, `make model_plots` draws the datasheet's model plots, and `make transistor_startup` runs the whole start-up on transistors at typical against the model (about 28 minutes on one core). One bench alone at one corner runs as, for example, `signoff sim signoff/naichirp.toml startup --corner slow_hot --samples 0 --out build/startup_slow_hot`.
 

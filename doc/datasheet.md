@@ -38,7 +38,7 @@ Start-up time is the time from the rising edge of en until the crystal's motiona
 
 ### Boost time
 
-boost must be released 160 us after en rises, at every corner. The IP gives the host no amplitude flag, and the host cannot tell which corner a part sits at, so one fixed time serves all of them. The slowest corner reaches 90% at 112.4 us with boost held (fast_hot, model), so 160 us leaves 42% for the host's timer, and it is the release that the amplitude loop bench (amp_loop) runs at every corner, where each has settled at its regulated level before it. The start-up time with boost released at 160 us is the same as with boost held. Holding boost longer costs current (about 551 uA of vdda at typical against 166 uA at the steady bias) and holds the amplitude about 9% above its steady level (0.471 against 0.430 mA at typical, amp_loop).
+boost must be released 160 us after en rises, at every corner. The IP gives the host no amplitude flag, and the host cannot tell which corner a part sits at, so one fixed time serves all of them. The slowest corner reaches 90% at 112.6 us with boost held (fast_hot, model, CI run of commit 0602568), so 160 us leaves 42% for the host's timer, and it is the release that the amplitude loop bench (amp_loop) runs at every corner, where each has settled at its regulated level before it. The start-up time with boost released at 160 us is the same as with boost held. Holding boost longer costs current (about 551 uA of vdda at typical against 166 uA at the steady bias) and holds the amplitude about 9% above its steady level (0.471 against 0.430 mA at typical, amp_loop).
 
 ### Start-up energy
 
@@ -77,7 +77,7 @@ The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 wit
 
 ## Characteristics
 
-Every figure in this section comes from the CI run of commit a0d18b2 (`.ci/run` on a clean clone, 2026-12-24), taken from signoff's results table and the benches' logs of that run. Start-up figures come from the start-up model's bench at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
+The start-up figures come from the CI run of commit 0602568 and every other figure in this section from the CI run of commit a0d18b2 (`.ci/run` on a clean clone, 2026-12-24, both with the same circuits), taken from signoff's results table and the benches' logs of those runs. Start-up figures come from the startup bench's model at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
 
 Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C, with the resistors and capacitors at their matching corner), and name the corner where they occur.
 
@@ -85,12 +85,12 @@ Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Start-up time | cycles = 1, boost released at 160 us | 93.5 (typical) | 93.5 | 112.4 (fast_hot) | us |
+| Start-up time | cycles = 1, boost released at 160 us | 93.0 (fast_cold) | 93.6 | 112.6 (fast_hot) | us |
 | Start-up time without injection | growth from noise, boost held | 348.7 (typical) | 348.7 | 426.8 (fast_hot) | us |
-| Speedup (start-up time without injection over start-up time) | | 3.38 (slow_cold) | 3.73 | 4.17 (fast_cold) | |
-| Start-up time over typical | | 1.000 (fast_cold) | 1.00 | 1.202 (fast_hot) | |
+| Speedup (start-up time without injection over start-up time) | | 3.39 (slow_cold) | 3.72 | 4.19 (fast_cold) | |
+| Start-up time over typical | | 0.994 (fast_cold) | 1.00 | 1.203 (fast_hot) | |
 | Chirp length | cycles = 1 | 8.95 (fast_cold) | 12.67 | 18.17 (slow_hot) | us |
-| Injected current at the end of the chirp | cycles = 1 | 17.9 (slow_cold) | 24.2 | 35.1 (fast_cold) | uA |
+| Injected current at the end of the chirp | cycles = 1 | 18.1 (slow_cold) | 24.0 | 35.6 (fast_cold) | uA |
 | Growth under the regulator's knee (compression_us) | time to 90% over the small-signal growth | 3.0 (slow_cold) | 4.9 | 19.9 (fast_hot) | us |
 | Steady motional current amplitude | boost low, model | 0.390 (slow_hot) | 0.438 | 0.489 (fast_cold) | mA |
 
@@ -152,7 +152,7 @@ The results table of record is signoff's own, written in every CI run and kept a
 |---|---|---|---|
 | Step between codes around 24 MHz (project's own) | at most 3% | 3.16% at slow_hot (extracted core, CI) | missed |
 
-The start-up spread (1.000 to 1.202 of typical, goals 0.75 and 1.25), the speedup (3.38 at worst, at least 2) and its stretch (at least 3) are met in the model. The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 1.1 to 7.5% over the corners (model_agreement, at most 20%). The regulator senses xin's voltage rather than the coupling capacitor's current that its plan asks for, and signoff/pending lists that beside the open row, each with its attempts or reason.
+The start-up spread (0.994 to 1.203 of typical, goals 0.75 and 1.25), the speedup (3.39 at worst, at least 2) and its stretch (at least 3) are met in the model. The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 1.3 to 6.9% over the corners (model_agreement, at most 20%, CI run of commit 0602568). The regulator senses xin's voltage rather than the coupling capacitor's current that its plan asks for, and signoff/pending lists that beside the open row, each with its attempts or reason.
 
 ## Whole circuit and layout
 

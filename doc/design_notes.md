@@ -345,7 +345,7 @@ The cycles sweep at typical (doc/cycles.md, bench/model.py --cycles on the same 
 
 The first planted fault entered the threshold device xmf2 as a standard nfet. The pair then splits its tail evenly at rest, more than the set current reaches the filter, and the shunt takes the amplifier's whole current from the start (0.001 uA left in the amplifier against 559 uA in the regulator's ground at typical, in the fault run of the CI run of commit 0ec1187), so the crystal decays from its 22 uA start. amp_loop then gives no figure at any corner, as R32 asks of it, but signoff counts a fault as caught only when a row goes from pass to fail with a value, so the case stays in naichirp.toml as a listed miss (signoff/pending). The second, the xout divider's two capacitors swapped, leaves a regulator that settles, at 0.262 mA at typical and 0.232 to 0.272 mA over the five corners, and steady_amplitude_low catches it (CI run of commit a0d18b2, faults check).
 
-amp_loop now prints steady_ma, the median cycle amplitude over the run's last 20 us, whether or not the level was reached, and leaves out overshoot_pct, settle_us, boost_ma and knee_shunt_pct (saying so on stderr) when the amplitude still moves by more than 1% over the 20 us before the boost release or at the end. Under the threshold-flavour fault it prints 0.0097 mA at typical and 0.0098 mA at slow_hot, the crystal ringing down from 22 uA with a time constant near 2Lm/Rm, and steady_amplitude_low catches it (`signoff sim signoff/naichirp.toml amp_loop` on a patched copy, and the faults check of @@CIRUN@@). The level window was 10 us before. Over 20 us the clean runs at the five corners still count as settled (their cycles spread by 0.15 to 0.25%), and every figure agrees with the 10 us window to the printed digits.
+amp_loop now prints steady_ma, the median cycle amplitude over the run's last 20 us, whether or not the level was reached, and leaves out overshoot_pct, settle_us, boost_ma and knee_shunt_pct (saying so on stderr) when the amplitude still moves by more than 1% over the 20 us before the boost release or at the end. Under the threshold-flavour fault the crystal rings down from 22 uA with a time constant near 2Lm/Rm, and amp_loop prints 0.0087 to 0.0107 mA over the five corners, which steady_amplitude_low catches (faults check of the CI run of commit 0602568, with the run ending at 260 us). The level window was 10 us before. Over 20 us the clean runs at the five corners still count as settled (their cycles spread by 0.15 to 0.25%), and every figure agrees with the 10 us window to the printed digits.
 
 ### First cut sensed xin alone
 
@@ -363,7 +363,7 @@ Two cheaper ring sweeps were tried at typical and not taken, because each moves 
 
 ## Model fault that crashed the model
 
-The first candidate for a circuit fault that moves the model exchanged boost and boostb on the boost fingers' transmission gate and clamp. The fingers then run at steady bias and not at boost, so the amplifier with boost held (27 fingers) levels off at 0.4376 mA, under 90% of the steady curve's 0.4932 mA. The model found no 90% within 5 ms with boost held and the bench gave no figure at all, which is no catch. The planted fault (boost_switch_from_vdda) takes the transmission gate's far side from vdda instead of pb, as in the clamp line beside it, so pbb sits at vdda at either level and the fingers never conduct, with the steady bias and the reference unchanged. The model's start-up at typical then rises from 93.5 to 147.0 us, with Rn at boost 574 ohm against 870 (model bench at typical on commit 9dbd4e8, the same model code as the startup bench). The row it fails, startup_budget, holds the start-up at typical to the plan's 110 us, so the faults check reruns one startup run. Note that the bench still gives no figure when a fault keeps the run with boost held from reaching 90%.
+The first candidate for a circuit fault that moves the model exchanged boost and boostb on the boost fingers' transmission gate and clamp. The fingers then run at steady bias and not at boost, so the amplifier with boost held (27 fingers) levels off at 0.4376 mA, under 90% of the steady curve's 0.4932 mA. The model found no 90% within 5 ms with boost held and the bench gave no figure at all, which is no catch. The planted fault (boost_switch_from_vdda) takes the transmission gate's far side from vdda instead of pb, as in the clamp line beside it, so pbb sits at vdda at either level and the fingers never conduct, with the steady bias and the reference unchanged. The model's start-up at typical then rises from 93.5 to 147.0 us, with Rn at boost 574 ohm against 870 (model bench at typical on commit 9dbd4e8, the same model code as the startup bench), and to 147.7 us in the faults check of the CI run of commit 0602568. The row it fails, startup_budget, holds the start-up at typical to the plan's 110 us, so the faults check reruns one startup run. Note that the bench still gives no figure when a fault keeps the run with boost held from reaching 90%.
 
 ## Chirp bench shortened
 
