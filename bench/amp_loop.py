@@ -90,12 +90,17 @@ def knee_share(time, current, amp_supply, alc_supply, level):
     return 100 * (float(np.mean(alc[near])) - float(np.mean(alc[rest]))) / amp_rest
 
 
+def window_amplitudes(ends, amplitudes, stop):
+    """Cycle amplitudes of the level window that ends at stop."""
+    window = amplitudes[(ends > stop - LEVEL_WINDOW) & (ends <= stop)]
+    if window.size == 0:
+        raise BenchError("amp_loop: no whole cycle in a level window")
+    return window
+
+
 def window_level(ends, amplitudes, stop):
     """Median cycle amplitude over the level window that ends at stop."""
-    window = (ends > stop - LEVEL_WINDOW) & (ends <= stop)
-    if not window.any():
-        raise BenchError("amp_loop: no whole cycle in a level window")
-    level = float(np.median(amplitudes[window]))
+    level = float(np.median(window_amplitudes(ends, amplitudes, stop)))
     if level <= 0:
         raise BenchError("amp_loop: no amplitude in a level window")
     return level
@@ -103,8 +108,8 @@ def window_level(ends, amplitudes, stop):
 
 def window_spread(ends, amplitudes, stop):
     """Largest relative distance of a cycle in the level window that ends at stop from its median."""
-    window = (ends > stop - LEVEL_WINDOW) & (ends <= stop)
-    return float(np.max(np.abs(amplitudes[window] / window_level(ends, amplitudes, stop) - 1)))
+    window = window_amplitudes(ends, amplitudes, stop)
+    return float(np.max(np.abs(window / window_level(ends, amplitudes, stop) - 1)))
 
 
 def release_time(log_text):
