@@ -18,9 +18,9 @@ xbboost boost_in 0 0 vdda vdda boost sky130_fd_sc_hd__buf_2
 ren vdda en 1k
 rhold hold 0 1k
 
-xbias vdda vss en boost amp_src alc_bias xo_bias
+xbias vdda vss en boost amp_src alc_bias amp_ctl xo_bias
 xamp vdda vss_amp amp_src xin xout en hold xo_amp
-xalc vdda vss_alc en hold xin xout alc_bias amp_src xo_alc
+xalc vdda vss_alc en hold xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 
 * Lm is a short in the operating point, so this source sets its current there: 22 uA, 5% of

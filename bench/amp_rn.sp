@@ -26,27 +26,27 @@ rhold low_drv hold 1k
 rboost_b en_drv boost_b 1k
 
 * steady bias
-xbias_s vdda_s vss_bias_s en boost_s src_s alc_bias_s xo_bias
+xbias_s vdda_s vss_bias_s en boost_s src_s alc_bias_s amp_ctl_s xo_bias
 xamp_s vdda_s vss_amp_s src_s xin_s xout_s en hold xo_amp
-xalc_s vdda_s vss_alc_s en hold xin_s xout_s alc_bias_s src_s xo_alc
+xalc_s vdda_s vss_alc_s en hold xin_s xout_s alc_bias_s amp_ctl_s xo_alc
 c0_s xin_s xout_s 2p
 
 * boost bias
-xbias_b vdda_b vss_bias_b en boost_b src_b alc_bias_b xo_bias
+xbias_b vdda_b vss_bias_b en boost_b src_b alc_bias_b amp_ctl_b xo_bias
 xamp_b vdda_b vss_amp_b src_b xin_b xout_b en hold xo_amp
-xalc_b vdda_b vss_alc_b en hold xin_b xout_b alc_bias_b src_b xo_alc
+xalc_b vdda_b vss_alc_b en hold xin_b xout_b alc_bias_b amp_ctl_b xo_alc
 c0_b xin_b xout_b 2p
 
 * Boost bias with the amplifier current 20% lower and 20% higher. The ideal sources are
 * set from the boost current once the operating point is known.
-xbias_lo vdda_lo 0 en boost_b src_lo alc_bias_lo xo_bias
+xbias_lo vdda_lo 0 en boost_b src_lo alc_bias_lo amp_ctl_lo xo_bias
 xamp_lo vdda_lo vss_amp_lo src_lo xin_lo xout_lo en hold xo_amp
-xalc_lo vdda_lo 0 en hold xin_lo xout_lo alc_bias_lo src_lo xo_alc
+xalc_lo vdda_lo 0 en hold xin_lo xout_lo alc_bias_lo amp_ctl_lo xo_alc
 c0_lo xin_lo xout_lo 2p
 itrim_lo src_lo 0 dc 0
-xbias_hi vdda_hi 0 en boost_b src_hi alc_bias_hi xo_bias
+xbias_hi vdda_hi 0 en boost_b src_hi alc_bias_hi amp_ctl_hi xo_bias
 xamp_hi vdda_hi vss_amp_hi src_hi xin_hi xout_hi en hold xo_amp
-xalc_hi vdda_hi 0 en hold xin_hi xout_hi alc_bias_hi src_hi xo_alc
+xalc_hi vdda_hi 0 en hold xin_hi xout_hi alc_bias_hi amp_ctl_hi xo_alc
 c0_hi xin_hi xout_hi 2p
 itrim_hi vdda_hi src_hi dc 0
 

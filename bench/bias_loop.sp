@@ -14,12 +14,12 @@ rhold low_drv hold 1k
 rboost_s low_drv boost_s 1k
 rboost_b en_drv boost_b 1k
 
-xbias_s vdda vss en boost_s src_s alc_bias_s xo_bias
+xbias_s vdda vss en boost_s src_s alc_bias_s amp_ctl_s xo_bias
 xamp_s vdda vss src_s xin_s xout_s en hold xo_amp
-xalc_s vdda vss en hold xin_s xout_s alc_bias_s src_s xo_alc
-xbias_b vdda vss en boost_b src_b alc_bias_b xo_bias
+xalc_s vdda vss en hold xin_s xout_s alc_bias_s amp_ctl_s xo_alc
+xbias_b vdda vss en boost_b src_b alc_bias_b amp_ctl_b xo_bias
 xamp_b vdda vss src_b xin_b xout_b en hold xo_amp
-xalc_b vdda vss en hold xin_b xout_b alc_bias_b src_b xo_alc
+xalc_b vdda vss en hold xin_b xout_b alc_bias_b amp_ctl_b xo_alc
 
 inb_s 0 xbias_s.nb dc 0 ac 1
 ing_s 0 xbias_s.ng2 dc 0 ac 0

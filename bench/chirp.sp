@@ -37,9 +37,9 @@ xdrv vddc 0 enable clk xout inj_driver
 * Amplifier and regulator on the crystal as in the whole circuit, biased at boost from the start and
 * held while the driver runs
 ramp_on vdda amp_on 1k
-xbias vdda 0 amp_on amp_on amp_src alc_bias xo_bias
+xbias vdda 0 amp_on amp_on amp_src alc_bias amp_ctl xo_bias
 xamp vdda 0 amp_src xin xout amp_on enable xo_amp
-xalc vdda 0 amp_on enable xin xout alc_bias amp_src xo_alc
+xalc vdda 0 amp_on enable xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 cw_clk clk 0 5f
 

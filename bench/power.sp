@@ -26,9 +26,9 @@ rlow low_in 0 1k
 xblow low_in 0 0 vdda vdda low sky130_fd_sc_hd__buf_2
 
 * amplifier and regulator at steady bias
-xbias vdda 0 en low amp_src alc_bias xo_bias
+xbias vdda 0 en low amp_src alc_bias amp_ctl xo_bias
 xamp vdda 0 amp_src xin xout en low xo_amp
-xalc vdda 0 en low xin xout alc_bias amp_src xo_alc
+xalc vdda 0 en low xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 
 * Lm is a short in the operating point, so this source sets the arm current there, at a peak.

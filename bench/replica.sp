@@ -14,9 +14,9 @@ vhold hold_drv 0 {vdd}
 rhold hold_drv hold 1k
 
 * amplifier with the crystal's shunt
-xbias vdda 0 en boost amp_src alc_bias xo_bias
+xbias vdda 0 en boost amp_src alc_bias amp_ctl xo_bias
 xamp vdda 0 amp_src xin xout en hold xo_amp
-xalc vdda 0 en hold xin xout alc_bias amp_src xo_alc
+xalc vdda 0 en hold xin xout alc_bias amp_ctl xo_alc
 c0 xin xout 2p
 
 * DC holds on xin and amp_src, open at 24 MHz, and out of the circuit until the 1 Tohm

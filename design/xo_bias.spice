@@ -1,6 +1,11 @@
 * xo_bias: constant-gm reference and amplifier bias mirror
+*
+* The amplifier and boost fingers mirror a diode of their own, pa (amp_ctl). Its current comes
+* from xo_alc, a copy of the reference current that the regulator steers partly away above its
+* level, so the reference's own diode pb, and with it the regulator's threshold, never moves.
+* A floor of two fingers on pb feeds amp_src whatever the regulator does.
 
-.subckt xo_bias vdda vss en boost amp_src alc_bias
+.subckt xo_bias vdda vss en boost amp_src alc_bias amp_ctl
 
 * enable and boost logic
 xinv_en_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -30,13 +35,21 @@ xms4 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xoff_pb pb en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_nb nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* amplifier mirror, 27 fingers for 128 uA steady, L = 1 for output resistance
-xma amp_src pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=27 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Amplifier diode, the same finger as pb. It carries xo_alc's copy of the reference current,
+* 4.7 uA at rest and less once the regulator steers part of it away.
+xmpa amp_ctl amp_ctl vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xoff_pa amp_ctl en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* boost fingers, 82 more for about 515 uA; gates switched between pb and vdda so that
+* amplifier mirror, 25 fingers on amp_ctl: with the floor, 127 uA steady before regulation
+xma amp_src amp_ctl vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Floor, two fingers on pb (9.4 uA at typical), which no control state removes
+xfloor amp_src pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* boost fingers, 82 more for about 515 uA in all; gates switched between amp_ctl and vdda so that
 * no switch sits in the current path at 1.62 V
-xtg_n pbb boost pb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtg_p pbb boostb pb vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtg_n pbb boost amp_ctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtg_p pbb boostb amp_ctl vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoff_pbb pbb boost vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmb amp_src pbb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=82 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -46,6 +59,7 @@ xmalc alc_bias pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 * wire estimates
 cw_pb pb vss 20f
 cw_pbb pbb vss 20f
+cw_pa amp_ctl vss 20f
 cw_nb nb vss 10f
 cw_src amp_src vss 30f
 .ends xo_bias

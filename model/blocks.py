@@ -314,9 +314,9 @@ xdiv vddc 0 enable ring_out clk clk_b divider
 xdrv vddc 0 enable clk xout inj_driver
 cw_clk clk 0 5f
 ramp_on vdda amp_on 1k
-xbias vdda 0 amp_on amp_on amp_src alc_bias xo_bias
+xbias vdda 0 amp_on amp_on amp_src alc_bias amp_ctl xo_bias
 xamp vdda 0 amp_src xin xout amp_on enable xo_amp
-xalc vdda 0 amp_on enable xin xout alc_bias amp_src xo_alc
+xalc vdda 0 amp_on enable xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 """
 
@@ -356,9 +356,9 @@ ren_{copy} en_src en_{copy} 1k
 xen_{copy} en_{copy} 0 0 vddc vddc drive_en_{copy} sky130_fd_sc_hd__buf_2
 xdrv_{copy} vddc 0 drive_en_{copy} in_{copy} xout_{copy} inj_driver
 ramp_{copy} vdda amp_on_{copy} 1k
-xbias_{copy} vdda 0 amp_on_{copy} amp_on_{copy} src_{copy} alc_bias_{copy} xo_bias
+xbias_{copy} vdda 0 amp_on_{copy} amp_on_{copy} src_{copy} alc_bias_{copy} amp_ctl_{copy} xo_bias
 xamp_{copy} vdda 0 src_{copy} xin_{copy} xout_{copy} amp_on_{copy} drive_en_{copy} xo_amp
-xalc_{copy} vdda 0 amp_on_{copy} drive_en_{copy} xin_{copy} xout_{copy} alc_bias_{copy} src_{copy} xo_alc
+xalc_{copy} vdda 0 amp_on_{copy} drive_en_{copy} xin_{copy} xout_{copy} alc_bias_{copy} amp_ctl_{copy} xo_alc
 c0_{copy} xin_{copy} xout_{copy} 2p""")
         if phase is not None:
             # pushed into xin, so the voltage moves by +Z I
@@ -408,9 +408,9 @@ def rn_deck(vdd, temp):
              "vdda vdda 0 {vdd}", "vss vss 0 0", f"venv envelope 0 pwl({text})"]
     for name, level in (("boost", "vdda"), ("steady", "vss")):
         lines.append(f"""
-xbias_{name} vdda vss en_{name} boost_{name} src_{name} alc_bias_{name} xo_bias
+xbias_{name} vdda vss en_{name} boost_{name} src_{name} alc_bias_{name} amp_ctl_{name} xo_bias
 xamp_{name} vdda vss src_{name} xin_{name} xout_{name} en_{name} hold_{name} xo_amp
-xalc_{name} vdda vss en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} src_{name} xo_alc
+xalc_{name} vdda vss en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} amp_ctl_{name} xo_alc
 ren_{name} vdda en_{name} 1k
 rboost_{name} {level} boost_{name} 1k
 rhold_{name} vss hold_{name} 1k
@@ -436,9 +436,9 @@ def noise_deck(vdd, temp):
     for name, level in (("steady", "vss_steady"), ("boost", "vdda")):
         lines.append(f"""
 vss_{name} vss_{name} 0 0
-xbias_{name} vdda vss_{name} en_{name} boost_{name} src_{name} alc_bias_{name} xo_bias
+xbias_{name} vdda vss_{name} en_{name} boost_{name} src_{name} alc_bias_{name} amp_ctl_{name} xo_bias
 xamp_{name} vdda vss_{name} src_{name} xin_{name} xout_{name} en_{name} hold_{name} xo_amp
-xalc_{name} vdda vss_{name} en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} src_{name} xo_alc
+xalc_{name} vdda vss_{name} en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} amp_ctl_{name} xo_alc
 ren_{name} vdda en_{name} 1k
 rboost_{name} {level} boost_{name} 1k
 rhold_{name} vss_{name} hold_{name} 1k
