@@ -20,29 +20,27 @@ xbias_b vdda 0 en boost_b src_b alc_bias_b amp_ctl_b xo_bias
 xamp_b vdda vamp_b src_b xin_b xout_b en hold xo_amp
 xalc_b vdda 0 en hold xin_b xout_b alc_bias_b amp_ctl_b xo_alc
 
-* The comparison's averaged current, which the filter node sees, stands in as a DC current
-* set so that the amplifier carries a fifth of its rest current, near the regulated point.
-iset_s vdda xalc_s.filt dc 0 ac 1
-iset_b vdda xalc_b.filt dc 0 ac 1
+* The filter node is held near the regulated point, 1.4 nUT over vref (about a fifth of the copy
+* left to the amplifier), through 1 MH: a short at DC and open from the lowest analysis
+* frequency up, so the .ac sees the filter node as the comparison's current does.
+.param slope=1.3
+bhold_s hold_s 0 v = v(xalc_s.vref) + 1.4 * slope * 8.617e-5 * (temper + 273.15)
+bhold_b hold_b 0 v = v(xalc_b.vref) + 1.4 * slope * 8.617e-5 * (temper + 273.15)
+lhold_s hold_s xalc_s.filt 1meg
+lhold_b hold_b xalc_b.filt 1meg
+iac_s 0 xalc_s.filt dc 0 ac 1
+iac_b 0 xalc_b.filt dc 0 ac 1
 
 .control
 save v(xalc_s.filt) v(xalc_b.filt) i(vamp_s) i(vamp_b)
 op
-let fifth = 0.2 * i(vamp_s)
-set fifth_s = $&fifth
-let fifth = 0.2 * i(vamp_b)
-set fifth_b = $&fifth
-dc iset_s 0 8u 20n iset_b 0 8u 2u
-meas dc iset_s_a when i(vamp_s)=$fifth_s
-set iset_s_v = $&iset_s_a
-dc iset_b 0 8u 20n iset_s 0 8u 2u
-meas dc iset_b_a when i(vamp_b)=$fifth_b
-set iset_b_v = $&iset_b_a
-alter iset_s dc = $iset_s_v
-alter iset_b dc = $iset_b_v
+let amp_steady_ua = 1e6 * abs(i(vamp_s))
+let amp_boost_ua = 1e6 * abs(i(vamp_b))
+print amp_steady_ua amp_boost_ua
 ac dec 40 1e4 1e9
 let z_s = mag(v(xalc_s.filt))
 let z_b = mag(v(xalc_b.filt))
+* the plateau is read at 10 kHz, where the 1 MH hold is already 63 Gohm
 let half_s = z_s[0] / sqrt(2)
 let half_b = z_b[0] / sqrt(2)
 meas ac f_s when z_s=half_s fall=1

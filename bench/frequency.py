@@ -11,6 +11,7 @@ import numpy as np
 # signoff runs this file from the project root, where the model package lives
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from model.blocks import MIN_HOLD, SETTLE_TAUS, filter_tau
 from model.spice import (BenchError, arm_impedance, crossings, crystal_values, deck_head, ngspice,
                          node_conditions, read_raw_ascii, read_wrdata)
 
@@ -28,7 +29,9 @@ SETTLE_CYCLES = 24
 COUNT_CYCLES = 110
 MIN_CYCLES = 100
 
-# Rn runs settle the amplifier's DC point under drive, then take the fundamental
+# Rn runs settle the amplifier's DC point under drive, then take the fundamental. The first
+# state run holds STATE_SETTLE for xin's mean, and every state run holds at least SETTLE_TAUS
+# of the regulator filter's time constants, measured at the point.
 RN_SETTLE = 2e-6
 STATE_SETTLE = 14e-6
 RN_WINDOW_CYCLES = 24
@@ -40,8 +43,6 @@ RN_SAMPLES_PER_CYCLE = 32
 RN_TOLERANCE = 10.0
 AMPLITUDE_TOLERANCE = 1e-2
 RN_TRIES = 12
-# later steps start from the previous state, and the regulator's filter (under 1 us) settles in 4 us
-STEP_SETTLE = 4e-6
 
 
 # measurement
@@ -164,7 +165,7 @@ def state_deck(vdd, temp, amplitude, folder, settle, conditions=""):
 
     The mean of xin settles through Rf with about 3 us under full swing, so the first run is long
     and later ones start from the state that the previous one left."""
-    cycles = round(settle * DRIVE_HZ) + RN_WINDOW_CYCLES
+    cycles = math.ceil(round(settle * DRIVE_HZ, 6)) + RN_WINDOW_CYCLES
     return "\n".join([deck_head("state at the steady amplitude", vdd, temp), SUPPLY, amplifier(""),
                       "c0 xin xout 2p",
                       f"iarm xin xout sin(0 {amplitude:.12g} {DRIVE_HZ} 0 0 90)",
@@ -215,10 +216,25 @@ wrdata {folder}/motional.data v(xxtal.m1,xxtal.m2)
 
 # running
 
+def settle_times(tau):
+    """Settle of the first state run and of each later step for a filter time constant tau."""
+    if not tau > 0 or not math.isfinite(tau):
+        raise BenchError(f"filter time constant {tau} s is not a positive number")
+    step = max(SETTLE_TAUS * tau, MIN_HOLD)
+    return max(STATE_SETTLE, step), step
+
+
+def point_name(vdd, temp):
+    """Supply and temperature as part of a figure's name, 1p62v_m40c for 1.62 V and -40 C."""
+    return f"{vdd:.2f}v_{'m' if temp < 0 else 'p'}{abs(temp):.0f}c".replace(".", "p")
+
+
 def point(vdd, temp, folder, rm):
     tag = f"{vdd:.2f}V_{temp:+.0f}C".replace(".", "p")
     where = folder / tag
     where.mkdir(parents=True, exist_ok=True)
+    tau = filter_tau(vdd, temp, where)
+    first_settle, step_settle = settle_times(tau)
 
     ngspice(rn_deck(vdd, temp, where), "rn", where, temp)
     time, voltages = read_wrdata(where / "rn.data", len(AMPLITUDES))
@@ -235,7 +251,7 @@ def point(vdd, temp, folder, rm):
     # amplitude, so a secant step alone can leave the bracket. A step that would is replaced by
     # the bracket's geometric middle, and the search also ends once the bracket is narrower
     # than AMPLITUDE_TOLERANCE, where the growth that Rn - Rm leaves is negligible over the run.
-    conditions, settle, last_side = "", STATE_SETTLE, None
+    conditions, settle, last_side = "", first_settle, None
     for _ in range(RN_TRIES):
         ngspice(state_deck(vdd, temp, amplitude, where, settle, conditions), "state", where, temp)
         arm_time, (arm_voltage,) = read_wrdata(where / "arm.data", 1)
@@ -264,7 +280,7 @@ def point(vdd, temp, folder, rm):
                 low = (low[0], rm + (low[1] - rm) / 2)
         last_side = side
         amplitude = inside(secant(low, high, rm), low[0], high[0])
-        conditions, settle = node_conditions(state), STEP_SETTLE
+        conditions, settle = node_conditions(state), step_settle
     else:
         raise BenchError(f"{tag}: Rn at the steady amplitude stays {impedance.real:.2f} ohm, not {rm} ohm")
 
@@ -277,6 +293,7 @@ def point(vdd, temp, folder, rm):
         "rn_steady": impedance.real,
         "reactance": -impedance.imag,
         "frequency": frequency(motional_time, motional),
+        "tau": tau,
     }
 
 
@@ -307,7 +324,8 @@ def main():
                 results.append(found)
                 print(f"point {vdd:.2f} V {temp:+.0f} C: motional_ma = {found['amplitude'] * 1e3:.4f}, "
                       f"rn_at_steady_ohm = {found['rn_steady']:.2f}, reactance_ohm = {found['reactance']:.2f}, "
-                      f"frequency_hz = {found['frequency']:.3f}", flush=True)
+                      f"frequency_hz = {found['frequency']:.3f}, alc_tau_us = {found['tau'] * 1e6:.4f}")
+                print(f"steady_{point_name(vdd, temp)}_ma = {found['amplitude'] * 1e3:.4f}", flush=True)
         frequencies = [found["frequency"] for found in results]
         estimates = [describing_frequency(lm, cm, found["reactance"]) for found in results]
         print(f"shift_estimate_ppm = {span_ppm(estimates):.4f}")

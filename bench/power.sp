@@ -8,9 +8,8 @@ naichirp steady power, ring off, boost low
 .include "../design/inj_driver.spice"
 .include "crystal.spice"
 
-* Arm current at the start: 0.43 mA, the regulated level at typical (amp_loop's
-* steady_ma). The regulator starts at rest; at typical the arm reads 0.432 mA at the end.
-.param arm_start=0.43m
+* arm current at the start, near the regulated level at typical; the regulator starts at rest
+.param arm_start=0.41m
 
 * supplies
 vsa vdda_src 0 {vdd}
@@ -25,10 +24,14 @@ xben en_in 0 0 vdda vdda en sky130_fd_sc_hd__buf_2
 rlow low_in 0 1k
 xblow low_in 0 0 vdda vdda low sky130_fd_sc_hd__buf_2
 
-* amplifier and regulator at steady bias
-xbias vdda 0 en low amp_src alc_bias amp_ctl xo_bias
-xamp vdda 0 amp_src xin xout en low xo_amp
-xalc vdda 0 en low xin xout alc_bias amp_ctl xo_alc
+* amplifier and regulator at steady bias, each block on its own supply branch
+vbias vdda vdda_bias 0
+vamp vdda vdda_amp 0
+valc vdda vdda_alc 0
+xbias vdda_bias 0 en low amp_src alc_bias amp_ctl xo_bias
+vss_amp vss_amp 0 0
+xamp vdda_amp vss_amp amp_src xin xout en low xo_amp
+xalc vdda_alc 0 en low xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 
 * Lm is a short in the operating point, so this source sets the arm current there, at a peak.
@@ -41,12 +44,25 @@ xbank 0 low low low low low low n1 n2 n3 n4 n5 cap_bank
 xdiv vddc 0 low ring_out clk clk_b divider
 xdrv vddc 0 low clk xout inj_driver
 
+.option klu
 .tran 1n 40u 0 1n
 * the last 96 crystal cycles, so the signal current averages out
 .meas tran amp_i avg i(vsa) from=36u to=40u
 .meas tran core_i avg i(vsc) from=36u to=40u
 .meas tran steady_uw param='-(amp_i + core_i) * vdd * 1e6'
 .meas tran vdda_ua param='-amp_i * 1e6'
+* each block's share; the amplifier's mirror and the regulator's copy of the reference draw
+* through xo_bias, so its branch carries the pair's current too
+.meas tran bias_i avg i(vbias) from=36u to=40u
+.meas tran amp_i2 avg i(vamp) from=36u to=40u
+.meas tran alc_i avg i(valc) from=36u to=40u
+.meas tran pair_i avg i(vss_amp) from=36u to=40u
+.meas tran pair_ua param='pair_i * 1e6'
+.meas tran reference_ua param='(bias_i - pair_i) * 1e6'
+.meas tran bias_ua param='bias_i * 1e6'
+.meas tran amp_ua param='amp_i2 * 1e6'
+.meas tran alc_ua param='alc_i * 1e6'
+.meas tran core_ua param='-core_i * 1e6'
 .meas tran arm_max max i(l.xq.lm) from=39u to=40u
 .meas tran arm_min min i(l.xq.lm) from=39u to=40u
 .meas tran arm_ma param='(arm_max - arm_min) / 2 * 1e3'

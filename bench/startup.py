@@ -128,6 +128,7 @@ def bench():
 
     print(f"corner {run['name']}, cycles {startup.RECOMMENDED_CYCLES}, boost released at {startup.BOOST_TIME * 1e6:.0f} us")
     print_figures(model, 5)
+    print_figures({"alc_tau_us": blocks.filter_tau * 1e6}, 5)
     print_figures({name: figures[name] for name in CIRCUIT_FIGURES})
     print_figures({
         "model_crystal_ua": model_ua,

@@ -1,29 +1,46 @@
-* xo_alc: amplitude regulator (first cut, sizes under design)
+* xo_alc: amplitude regulator
+*
+* The arm current is sensed through Cc from xin, less C0's share through 0.16 Cc from xout, into
+* matched poly resistors (w Cc Rs = 0.3). A degenerated pair amplifies it, and a second pair
+* compares the amplified swing with the flat threshold d2 - cmb. Above the level its current,
+* mirrored 16 times less a fixed offset, lifts the filter node and steers the reference's copy
+* away from xo_bias's amplifier diode (amp_ctl). The floor stays in xo_bias.
+*
+* Level, amp_loop at the sign-off corners: 0.397 mA at typical. It follows 1/R of the poly and
+* the MIM share of the load against the crystal's fixed C0: 0.85 to 0.88 of typical at the slow
+* corners, 1.23 to 1.25 at the fast ones. The threshold's PTAT and VGS parts hold it within a
+* few percent over temperature at one process corner. Each flavour's global threshold at 3 sigma
+* moves it by 1.6% at most (pfet_01v8_lvt, through the bias mirrors), since the threshold, the
+* gain and the steering are each differential in one flavour.
 
 .subckt xo_alc vdda vss en hold xin xout alc_bias amp_ctl
 
-* enable inverter, minimum size: it drives two clamp gates
+* enable inverter
 xinv_en_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias: the reference's 4.7 uA into an NMOS diode, and a PMOS diode fed by half of it
+* bias mirrors, unit 4.7 uA (xo_bias xmalc), PMOS side fed by half of it
 xmn0 alc_bias alc_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnp pbias alc_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp0 pbias pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* gate bias of the gain pair: two diodes in series at half the unit current
-xmpd d2 pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Gain pair's gate bias, two diodes in weak inversion. 3.2 pF holds d2 still against the
+* sense current (10 uA peak at the level), and what is left is common to both inputs.
+xmpd d2 pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmd2 d2 d2 d1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcvb d2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* sense: Cc from xin into Rs, and 0.16 Cc from xout into the matched Rs of the other input
+* Sense, 0.40 pF into 4.9 kohm (w Cc Rs = 0.30) and 64 fF from xout. 0.4 pF beside C1 is 3%
+* of the load.
 xcc xin sense sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrs sense d2 vss sky130_fd_pr__res_high_po_1p41 l=20
 xcco xout senser sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xrsr senser d2 vss sky130_fd_pr__res_high_po_1p41 l=20
 
-* gain pair, degenerated
+* Gain pair, 4.5 uA a side in weak inversion, so its 1/gm is a ratio of the reference's
+* resistor. 110 kohm loads over 2.6 kohm and 1/gm; about 210 to 240 mV of swing at the
+* comparison pair at the threshold (alc_threshold), out to 24 MHz with little loss.
 xm1 out1 sense s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 out2 senser s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrs1 s1 gtail vss sky130_fd_pr__res_high_po_1p41 l=10
@@ -32,35 +49,41 @@ xmgt gtail alc_bias vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=2 ad=4.41 as=4.41 p
 xrl1 vdda out1 vss sky130_fd_pr__res_high_po_0p35 l=110
 xrl2 vdda out2 vss sky130_fd_pr__res_high_po_0p35 l=110
 
-* Threshold: Ith (a PTAT copy plus the VGS of xmd1 over Rc) drops Vth = Ith Rth from d2 to cmb
-xrth d2 cmb vss sky130_fd_pr__res_high_po_0p35 l=105
+* Threshold, 235 mV at typical. A PTAT copy (1.2 uA) and the VGS of xmd1 over Rc (1.5 uA)
+* drop it across Rth. The PTAT share is set so that the level stays flat over temperature.
+xrth d2 cmb vss sky130_fd_pr__res_high_po_0p35 l=88
 xmth cmb alc_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf cmb d2 sc vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrc sc vss vss sky130_fd_pr__res_high_po_0p35 l=340
 
-* comparison pair, its gates coupled from out1 and out2 and biased from d2 and cmb
-xck1 out1 g1 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xck2 out2 g2 sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
-xrb1 d2 g1 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
-xrb2 cmb g2 vss sky130_fd_pr__res_xhigh_po_0p35 l=90
+* Comparison pair, its gates coupled from out1 and out2 and biased from d2 and cmb. 0.3 pF on
+* 200 kohm keeps the coupling's corner at 3 MHz. 2 x 2 um x 1 um a side.
+xck1 out1 g1 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xck2 out2 g2 sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xrb1 d2 g1 vss sky130_fd_pr__res_high_po_0p35 l=200
+xrb2 cmb g2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xmc1 vdda g1 ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmc2 cd g2 ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmct ctail alc_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* comparison output onto the filter, 1 : 16
+* comparison current onto the filter, 1 : 16
 xmcd cd cd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmco filt cd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* offset current taken from the filter node
+
+* Offset of 2.35 uA. It takes 0.82 V across Rf before the steering can move, so the steering's
+* own 5 nUT span needs only a small change of the comparison current, which sets the droop.
+* The level sits where the comparison passes about 6% of its tail on average.
 xmoff filt alc_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* filter and reference of the steering pair, both returned to vbase
-xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-xrf filt vbase vss sky130_fd_pr__res_high_po_0p35 l=700
+* Filter, 1.0 pF on 350 kohm (0.36 us; alc_filter reads 0.31 to 0.54 us over the corners).
+* Rf and Rx return to vbase, so the steering compares (Ioff - I) Rf with Ix Rx and vbase drops out.
+xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
+xrf filt vbase vss sky130_fd_pr__res_high_po_0p35 l=350
 xmpx vref pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrx vref vbase vss sky130_fd_pr__res_high_po_0p35 l=80
 xmvb vbase vbase vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* steering pair: a copy of the reference current feeds amp_ctl at rest
+* steering pair, the reference's copy into amp_ctl at rest
 xma amp_ctl vref stail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmb vdda filt stail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmst stail alc_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -68,4 +91,14 @@ xmst stail alc_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=1
 * filter held at no action during the chirp and in power-down
 xhf_h filt hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xhf_e filt enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire estimates
+cw_sense sense vss 5f
+cw_senser senser vss 5f
+cw_out1 out1 vss 5f
+cw_out2 out2 vss 5f
+cw_g1 g1 vss 3f
+cw_g2 g2 vss 3f
+cw_filt filt vss 10f
+cw_ctl amp_ctl vss 10f
 .ends xo_alc

@@ -1,9 +1,9 @@
 * xo_bias: constant-gm reference and amplifier bias mirror
 *
-* The amplifier and boost fingers mirror a diode of their own, pa (amp_ctl). Its current comes
-* from xo_alc, a copy of the reference current that the regulator steers partly away above its
-* level, so the reference's own diode pb, and with it the regulator's threshold, never moves.
-* A floor of two fingers on pb feeds amp_src whatever the regulator does.
+* The amplifier and boost fingers mirror a diode of their own (amp_ctl). xo_alc feeds it a copy
+* of the reference current and steers part of the copy away above the level, so pb, and with
+* it the regulator's threshold, never moves (amp_rn: 0% between the control at rest and at its
+* limit). A floor on pb feeds amp_src whatever the control does.
 
 .subckt xo_bias vdda vss en boost amp_src alc_bias amp_ctl
 
@@ -35,18 +35,19 @@ xms4 st enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 xoff_pb pb en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xoff_nb nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Amplifier diode, the same finger as pb. It carries xo_alc's copy of the reference current,
-* 4.7 uA at rest and less once the regulator steers part of it away.
+* amplifier diode, the same finger as pb, 4.7 uA at rest
 xmpa amp_ctl amp_ctl vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xoff_pa amp_ctl en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* amplifier mirror, 25 fingers on amp_ctl: with the floor, 127 uA steady before regulation
+* amplifier mirror, 25 fingers: with the floor, 125 uA steady before regulation (amp_rn)
 xma amp_src amp_ctl vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Floor, two fingers on pb (9.4 uA at typical), which no control state removes
-xfloor amp_src pb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Floor, 2.5 fingers on pb, 11.4 uA at typical and 7.9 to 17.7 uA over the corners. It is under
+* 0.6 of the regulated pair current at every corner (amp_loop), and small-signal Rn there is
+* 49 to 98 ohm, under Rm at slow_hot.
+xfloor amp_src pb vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* boost fingers, 82 more for about 515 uA in all; gates switched between amp_ctl and vdda so that
+* boost fingers, 82 more for 493 uA in all; gates switched between amp_ctl and vdda so that
 * no switch sits in the current path at 1.62 V
 xtg_n pbb boost amp_ctl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtg_p pbb boostb amp_ctl vdda sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,4 +1,5 @@
-"""Block simulations for the start-up model: ring at every code, driver as the arm's source, amplifier Rn and noise."""
+"""Block simulations for the start-up model: ring at every code, driver as the arm's source, regulator filter,
+amplifier Rn and noise."""
 
 import json
 import math
@@ -10,8 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice import (BenchError, arm_impedance, corner, crossings, crystal_values, deck_head,
-                         fundamental, kit_cells, ngspice, print_figures, read_wrdata)
+from model.spice import (ROOT, BenchError, arm_impedance, corner, crossings, crystal_values, deck_head,
+                         fundamental, kit_cells, ngspice, print_figures, read_numbers, read_wrdata)
 from model.startup import Amplifier
 
 DRIVE_HZ = 24e6
@@ -40,23 +41,34 @@ TEST_CURRENT = 50e-6
 # amplifier against arm current
 # Steps of 2.5 below 0.1 mA, where Rn is flat, then twenty a decade through the regulator's
 # knee. The two points past 1 mA reach where the pair alone limits, without the regulator.
+# The knee is a few percent wide, so forty a decade from 0.25 to 0.63 mA, where it lies at
+# every corner.
 POINTS_PER_DECADE = 20
-AMPLITUDES = (tuple(5e-6 * 10 ** (index * 2 / 5) for index in range(4))
-              + tuple(1e-4 * 10 ** (index / POINTS_PER_DECADE) for index in range(POINTS_PER_DECADE + 1))
-              + (10 ** -2.8, 10 ** -2.6))
+KNEE_DECADE = (-3.6, -3.2)
+AMPLITUDES = tuple(sorted(set(
+    tuple(5e-6 * 10 ** (index * 2 / 5) for index in range(4))
+    + tuple(1e-4 * 10 ** (index / POINTS_PER_DECADE) for index in range(POINTS_PER_DECADE + 1))
+    + tuple(10 ** (KNEE_DECADE[0] + (index + 0.5) / POINTS_PER_DECADE)
+            for index in range(round((KNEE_DECADE[1] - KNEE_DECADE[0]) * POINTS_PER_DECADE)))
+    + (10 ** -2.8, 10 ** -2.6))))
 # Each amplitude starts from the state that the one below it left, and is held for five of
-# the regulator filter's time constants before its window, so that the regulator has settled.
-# xo_alc's filter is 2.9 pF on 200 kohm (0.58 us) with about 0.3 us more at the shunt gate, so
-# 1 us bounds it. A 1.5 us bound moved the model's start-up at typical by 0.02% (design notes).
-FILTER_TAU = 1.0e-6
+# the regulator filter's time constants, as alc_filter measures them at the run's corner, before
+# its window.
 SETTLE_TAUS = 5
-RN_SETTLE_CYCLES = math.ceil(round(SETTLE_TAUS * FILTER_TAU * DRIVE_HZ, 6))
+# The loop itself settles more slowly than its filter (xin's mean follows the pair's current
+# through Rf), about 1 to 1.5 us at typical, so no hold is shorter than this.
+MIN_HOLD = 3e-6
 RN_WINDOW_CYCLES = 8
 RAMP_CYCLES = 2
 # Against 400 ps, a 1 ns step moved Rn by 1.6 ohm at most at typical and took half the CPU time.
 RN_STEP = 1e-9
 
 CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4")
+
+# regulator filter
+FILTER_DECK = ROOT / "bench" / "alc_filter.sp"
+DESIGN_INCLUDE = re.compile(r"(?im)^\.include\s.*\bdesign/.*$\n?")
+DECK_END = re.compile(r"(?im)^\.end\s*$")
 
 
 @dataclass
@@ -69,7 +81,8 @@ class Blocks:
     amplifier's curves are taken against the motional current amplitude: rn is its negative
     resistance (positive when it gives energy) and x its reactance in the passive sense, so the
     arm sees -rn + j x. The noise figures are open-circuit densities across xin-xout in V^2/Hz,
-    and temp is the run's temperature in C."""
+    and temp is the run's temperature in C. filter_tau is the regulator filter's time constant
+    that held the Rn grid, or None for blocks built without the filter run."""
 
     corner: str
     temp: float
@@ -85,6 +98,7 @@ class Blocks:
     x_steady: np.ndarray
     noise_boost: float
     noise_steady: float
+    filter_tau: float = None
 
     def __post_init__(self):
         check(self)
@@ -114,7 +128,7 @@ class Blocks:
         values = {}
         for field in fields(cls):
             value = data[field.name]
-            if field.name == "corner":
+            if field.name == "corner" or (field.name == "filter_tau" and value is None):
                 values[field.name] = value
             elif field.type is np.ndarray:
                 values[field.name] = np.asarray(number_list(value, field.name, path), dtype=float)
@@ -174,6 +188,11 @@ def check(blocks):
     for name in ("v1", "k", "rd", "noise_boost", "noise_steady"):
         if getattr(blocks, name) <= 0:
             raise BenchError(f"{name} is {getattr(blocks, name)}, not positive")
+    tau = blocks.filter_tau
+    if tau is not None:
+        if isinstance(tau, bool) or not isinstance(tau, (int, float)) or not math.isfinite(tau) or tau <= 0:
+            raise BenchError(f"filter_tau is {tau!r}, not a positive number")
+        blocks.filter_tau = float(tau)
 
 
 # measurement
@@ -379,28 +398,36 @@ def injected_phasors():
     return np.array([TEST_CURRENT, TEST_CURRENT * np.exp(-1j * math.pi / 2)])
 
 
-def rn_schedule():
+def settle_cycles(tau):
+    """Whole drive cycles that hold SETTLE_TAUS filter time constants, and at least MIN_HOLD."""
+    if not tau > 0 or not math.isfinite(tau):
+        raise BenchError(f"filter time constant {tau} s is not a positive number")
+    return math.ceil(round(max(SETTLE_TAUS * tau, MIN_HOLD) * DRIVE_HZ, 6))
+
+
+def rn_schedule(tau):
     """Envelope points of the stepped arm current and each amplitude's window.
 
     Each amplitude is reached by a linear ramp over whole cycles, so the drive leaves no net
-    charge at any step, then held RN_SETTLE_CYCLES before its window."""
+    charge at any step, then held five filter time constants tau before its window."""
+    hold = settle_cycles(tau)
     points = [(0.0, 0.0)]
     windows = []
     time = 0.0
     for index, amplitude in enumerate(AMPLITUDES):
         time += (RAMP_CYCLES if index == 0 else 1) * PERIOD
         points.append((time, amplitude))
-        start = time + RN_SETTLE_CYCLES * PERIOD
+        start = time + hold * PERIOD
         time = start + RN_WINDOW_CYCLES * PERIOD
         points.append((time, amplitude))
         windows.append((start, time))
     return points, windows
 
 
-def rn_deck(vdd, temp):
+def rn_deck(vdd, temp, tau):
     """One amplifier at each bias level with C0 across, arm current a cosine from xin to xout
     whose amplitude steps up through the grid."""
-    points, windows = rn_schedule()
+    points, windows = rn_schedule(tau)
     stop = windows[-1][1]
     text = " ".join(f"{time:.12g} {value:.12g}" for time, value in points)
     lines = [deck_head("amplifier Rn against arm current at boost and steady bias", vdd, temp,
@@ -459,7 +486,28 @@ print all
     return "\n".join(lines)
 
 
+def filter_deck(vdd, temp, path=FILTER_DECK):
+    """The regulator filter deck on the run's cells, its own includes of the design dropped."""
+    try:
+        title, body = Path(path).read_text().split("\n", 1)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    body = DECK_END.sub("", DESIGN_INCLUDE.sub("", body))
+    if re.search(r"(?im)^\.include\b", body):
+        raise BenchError(f"{path}: includes a file other than the design's cells")
+    return deck_head(title.lstrip("* "), vdd, temp, options="", crystal=False) + body
+
+
 # runs
+
+def filter_tau(vdd, temp, folder):
+    """Regulator filter time constant (s), the larger of the steady and boost bias levels."""
+    text = ngspice(filter_deck(vdd, temp), "filter", folder, temp)
+    found = read_numbers(text, ("tau_steady_us", "tau_boost_us", "tau_us"))
+    if not all(value > 0 for value in found.values()):
+        raise BenchError(f"alc_filter: time constants {found} are not all positive")
+    return found["tau_us"] * 1e-6
+
 
 def probe_periods(vdd, temp, folder):
     """Divided periods at codes 0 and 63 from a short run, to size the sweep's dwells."""
@@ -501,12 +549,12 @@ def driver_source(vdd, temp, folder):
     return v1, abs(open_voltage) / v1, impedance
 
 
-def amplifier_rn(vdd, temp, folder):
+def amplifier_rn(vdd, temp, folder, tau):
     """Rn (positive when the amplifier gives energy) and reactance (passive sense) against
-    amplitude, at boost and at steady bias."""
-    ngspice(rn_deck(vdd, temp), "rn", folder, temp, ["rn.data"])
+    amplitude, at boost and at steady bias, each amplitude held five filter time constants tau."""
+    ngspice(rn_deck(vdd, temp, tau), "rn", folder, temp, ["rn.data"])
     time, voltages = read_wrdata(folder / "rn.data", 2)
-    return [arm_curves(time, voltage, rn_schedule()[1]) for voltage in voltages]
+    return [arm_curves(time, voltage, rn_schedule(tau)[1]) for voltage in voltages]
 
 
 def arm_curves(time, voltage, windows):
@@ -573,13 +621,15 @@ def measure(folder: Path) -> Blocks:
     run = corner()
     vdd, temp = run["vdd"], run["temp"]
     kit_cells(CELLS, folder)
+    tau = filter_tau(vdd, temp, folder)
     ring_hz = ring_sweep(vdd, temp, folder)
     v1, k, impedance = driver_source(vdd, temp, folder)
-    (rn_boost, x_boost), (rn_steady, x_steady) = amplifier_rn(vdd, temp, folder)
+    (rn_boost, x_boost), (rn_steady, x_steady) = amplifier_rn(vdd, temp, folder, tau)
     noise_boost, noise_steady = amplifier_noise(vdd, temp, folder)
     return Blocks(corner=run["name"], temp=temp, ring_hz=ring_hz, v1=v1, k=k, rd=impedance.real,
                   x_drive=impedance.imag, amplitudes=np.array(AMPLITUDES), rn_boost=rn_boost, x_boost=x_boost,
-                  rn_steady=rn_steady, x_steady=x_steady, noise_boost=noise_boost, noise_steady=noise_steady)
+                  rn_steady=rn_steady, x_steady=x_steady, noise_boost=noise_boost, noise_steady=noise_steady,
+                  filter_tau=tau)
 
 
 def measure_in_run(run_folder):
@@ -605,6 +655,8 @@ def summary(blocks, rm):
         "noise_boost_nv": math.sqrt(blocks.noise_boost) * 1e9,
         "noise_steady_nv": math.sqrt(blocks.noise_steady) * 1e9,
     }
+    if blocks.filter_tau is not None:
+        figures["alc_tau_us"] = blocks.filter_tau * 1e6
     for name in ("boost", "steady"):
         amplifier = Amplifier(blocks.amplitudes, getattr(blocks, f"rn_{name}"), name)
         figures[f"steady_{name}_ma"] = amplifier.steady_amplitude(rm) * 1e3

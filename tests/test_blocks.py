@@ -13,6 +13,7 @@ from model.spice import BenchError, fundamental  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 F = 24e6
+TAU = 0.39e-6
 
 
 def example():
@@ -20,7 +21,7 @@ def example():
     return Blocks(corner="typical", temp=27.0, ring_hz=np.linspace(40e6, 13.6e6, 64), v1=1.14, k=0.82, rd=19.6,
                   x_drive=-437.0, amplitudes=np.array(blocks.AMPLITUDES), rn_boost=np.linspace(850, -30, count),
                   x_boost=np.full(count, -1000.0), rn_steady=np.linspace(580, -35, count),
-                  x_steady=np.full(count, -900.0), noise_boost=2.3e-17, noise_steady=1.25e-17)
+                  x_steady=np.full(count, -900.0), noise_boost=2.3e-17, noise_steady=1.25e-17, filter_tau=TAU)
 
 
 # period from crossings
@@ -113,11 +114,19 @@ def test_bit_sources_step_the_code():
     assert "xbit3 bit3_in 0 0 vddd vddd b3 sky130_fd_sc_hd__buf_2" in lines.values()
 
 
+def test_settle_cycles_round_five_constants_up_to_whole_cycles():
+    # 5 x 0.39 us is under the 3 us floor (72 cycles), 1 us gives exactly 120, 0.61 us 73.2
+    assert blocks.settle_cycles(TAU) == 72
+    assert blocks.settle_cycles(1.0e-6) == 120
+    assert blocks.settle_cycles(0.61e-6) == 74
+    for tau in (0.0, -1e-6, float("nan")):
+        with pytest.raises(BenchError, match="not a positive number"):
+            blocks.settle_cycles(tau)
+
+
 def test_rn_schedule_holds_each_amplitude_five_filter_constants():
-    points, windows = blocks.rn_schedule()
+    points, windows = blocks.rn_schedule(TAU)
     period = 1 / F
-    # five times the 1 us filter time constant at 24 MHz
-    assert blocks.RN_SETTLE_CYCLES == 120
     assert len(windows) == len(blocks.AMPLITUDES)
     assert points[0] == (0.0, 0.0)
     times, values = zip(*points)
@@ -127,19 +136,32 @@ def test_rn_schedule_holds_each_amplitude_five_filter_constants():
         reached = times[2 * index + 1]
         assert values[2 * index + 1] == amplitude
         assert reached / period == pytest.approx(round(reached / period), abs=1e-9)
-        # five times 1 us, the bound of xo_alc's filter time constant
-        assert start - reached >= 5 * 1.0e-6 * (1 - 1e-9)
+        # the 3 us floor, since five filter time constants are less, and less than one cycle over
+        hold = max(5 * TAU, blocks.MIN_HOLD)
+        assert hold * (1 - 1e-9) <= start - reached < hold + period
         assert np.interp(np.linspace(reached, end, 50), times, values) == pytest.approx(np.full(50, amplitude))
         # each step starts from the one below
         if index:
             assert times[2 * index] == windows[index - 1][1]
 
 
+def test_rn_grid_length_follows_the_time_constant():
+    # each amplitude takes a ramp cycle (two for the first), its hold and an 8-cycle window
+    count = len(blocks.AMPLITUDES)
+    for tau, hold in ((TAU, 72), (1.0e-6, 120)):
+        stop = blocks.rn_schedule(tau)[1][-1][1]
+        assert stop * F == pytest.approx(count * (1 + hold + blocks.RN_WINDOW_CYCLES) + 1)
+
+
 def test_grid_resolves_the_knee_between_0_1_and_1_ma():
     amplitudes = np.array(blocks.AMPLITUDES)
     inside = amplitudes[(amplitudes >= 1e-4 * (1 - 1e-9)) & (amplitudes <= 1e-3 * (1 + 1e-9))]
     assert inside.size >= 21
-    assert np.max(np.diff(np.log10(inside))) <= 1 / 20 + 1e-9
+    steps = np.diff(np.log10(inside))
+    assert np.max(steps) <= 1 / 20 + 1e-9
+    # forty a decade through the knee, 0.25 to 0.63 mA
+    knee = (inside[1:] > 0.26e-3) & (inside[1:] <= 0.64e-3)
+    assert np.max(steps[knee]) <= 1 / 40 + 1e-9
     assert amplitudes[0] == 5e-6 and amplitudes[-1] > 2e-3
 
 
@@ -212,7 +234,7 @@ def test_driver_source_from_synthetic_waveforms(tmp_path, monkeypatch):
 def test_arm_curves_of_a_known_amplifier():
     # Rn = 800 ohm falling as 1/(1 + (a/1 mA)^2) and a capacitive -1000 ohm. The arm current
     # leaves xin, so across xin-xout the amplifier shows -Z: Rn + 1000j.
-    points, windows = blocks.rn_schedule()
+    points, windows = blocks.rn_schedule(TAU)
     time = np.linspace(0, windows[-1][1], round(windows[-1][1] * F) * 200 + 1)
     amplitude = np.interp(time, *zip(*points))
     rn = 800 / (1 + (amplitude / 1e-3) ** 2)
@@ -225,7 +247,7 @@ def test_arm_curves_of_a_known_amplifier():
 
 
 def test_arm_curves_refuse_a_short_run():
-    points, windows = blocks.rn_schedule()
+    points, windows = blocks.rn_schedule(TAU)
     time = np.linspace(0, windows[-2][1], 100001)
     with pytest.raises(BenchError, match="before the window"):
         blocks.arm_curves(time, np.cos(2 * math.pi * F * time), windows)
@@ -250,13 +272,14 @@ def test_noise_densities_refuse_a_bad_printout(old, new, message):
 
 
 @pytest.mark.parametrize("deck, copies", [
-    (lambda: blocks.rn_deck(1.8, 27), ("boost", "steady")),
+    (lambda: blocks.rn_deck(1.8, 27, TAU), ("boost", "steady")),
     (lambda: blocks.noise_deck(1.8, 27), ("boost", "steady")),
     (lambda: blocks.driver_deck(1.8, 27), ("open", "in", "quad")),
     (lambda: blocks.chirp_core(1.8), ("",)),
 ])
 def test_amplifier_decks_hold_the_regulator(monkeypatch, deck, copies):
-    # xo_alc sits on xin and xout beside every amplifier, fed by xo_bias's alc_bias and on the same en and hold
+    # xo_alc sits on xin and xout beside every amplifier, fed by xo_bias's alc_bias, steering its
+    # amp_ctl, and on the same en and hold
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
     lines = {line.split()[0]: line.split()[1:] for line in deck().splitlines() if line.startswith("x")}
@@ -264,11 +287,63 @@ def test_amplifier_decks_hold_the_regulator(monkeypatch, deck, copies):
         suffix = f"_{copy}" if copy else ""
         bias, amp, alc = lines[f"xbias{suffix}"], lines[f"xamp{suffix}"], lines[f"xalc{suffix}"]
         assert (bias[-1], amp[-1], alc[-1]) == ("xo_bias", "xo_amp", "xo_alc")
-        assert len(bias) == 7 and len(alc) == 9
-        vdda, vss, en, hold, xin, xout, alc_bias, amp_src = alc[:8]
+        assert len(bias) == 8 and len(alc) == 9
+        vdda, vss, en, hold, xin, xout, alc_bias, amp_ctl = alc[:8]
         assert (vdda, vss) == tuple(bias[:2]) == tuple(amp[:2])
         assert (en, hold) == (amp[5], amp[6]) and en == bias[2]
-        assert (xin, xout) == (amp[3], amp[4]) and amp_src == amp[2] == bias[4] and alc_bias == bias[5]
+        assert (xin, xout) == (amp[3], amp[4]) and amp[2] == bias[4]
+        assert (alc_bias, amp_ctl) == (bias[5], bias[6]) and amp_ctl != amp[2]
+
+
+# regulator filter
+
+FILTER_PRINT = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+tau_steady_us = 3.887281451732e-01
+tau_boost_us = 3.905370597286e-01
+tau_us = 3.905370597286e-01
+"""
+
+
+def test_filter_deck_takes_the_cells_from_the_run(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    lines = blocks.filter_deck(1.8, 27).splitlines()
+    assert lines[0].startswith("* naichirp regulator filter")
+    includes = [line for line in lines if line.lower().startswith(".include")]
+    assert includes == ['.include "/h.spice"', '.include "/n.spice"']
+    assert ".param vdd=1.8" in lines and ".temp 27" in lines
+    assert "print tau_steady_us tau_boost_us tau_us" in lines
+    # ngspice() adds the deck's end
+    assert ".endc" in lines and ".end" not in lines
+
+
+def test_filter_deck_refuses_an_include_of_its_own(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    deck = tmp_path / "filter.sp"
+    deck.write_text('title\n.include "../design/xo_alc.spice"\n.include "models.spice"\n.end\n')
+    with pytest.raises(BenchError, match="other than the design"):
+        blocks.filter_deck(1.8, 27, deck)
+    with pytest.raises(BenchError):
+        blocks.filter_deck(1.8, 27, tmp_path / "missing.sp")
+
+
+def test_filter_tau_from_a_printout(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "filter_deck", lambda vdd, temp: "")
+    monkeypatch.setattr(blocks, "ngspice", lambda *args, **kwargs: FILTER_PRINT)
+    assert blocks.filter_tau(1.8, 27, tmp_path) == pytest.approx(0.3905370597286e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tau_us = 3.905370597286e-01", "", "no value printed for tau_us"),
+    ("tau_steady_us = 3.887281451732e-01", "tau_steady_us = -3.887281451732e-01", "not all positive"),
+    ("tau_boost_us = 3.905370597286e-01", "tau_boost_us = nan", "tau_boost_us printed as nan"),
+])
+def test_filter_tau_refuses_a_bad_printout(tmp_path, monkeypatch, old, new, message):
+    monkeypatch.setattr(blocks, "filter_deck", lambda vdd, temp: "")
+    monkeypatch.setattr(blocks, "ngspice", lambda *args, **kwargs: FILTER_PRINT.replace(old, new))
+    with pytest.raises(BenchError, match=message):
+        blocks.filter_tau(1.8, 27, tmp_path)
 
 
 def test_noise_deck_does_not_select_klu(monkeypatch):
@@ -290,6 +365,7 @@ def test_summary_finds_the_steady_amplitude_between_grid_points():
     assert figures["ring_top_mhz"] == pytest.approx(40.0)
     assert figures["ring_bottom_mhz"] == pytest.approx(13.6)
     assert figures["noise_boost_nv"] == pytest.approx(math.sqrt(2.3e-17) * 1e9)
+    assert figures["alc_tau_us"] == pytest.approx(0.39)
 
 
 def test_summary_fails_without_a_crossing_of_rm():
@@ -312,6 +388,14 @@ def test_json_round_trip(tmp_path):
     assert back.ring_hz == pytest.approx(item.ring_hz)
     assert back.rn_steady == pytest.approx(item.rn_steady)
     assert back.x_drive == -437.0
+    assert back.filter_tau == TAU
+
+
+def test_json_round_trip_without_the_filter_run(tmp_path):
+    item = example()
+    item.filter_tau = None
+    item.to_json(tmp_path / "blocks.json")
+    assert Blocks.from_json(tmp_path / "blocks.json").filter_tau is None
 
 
 def broken(tmp_path, change):
@@ -335,6 +419,9 @@ def broken(tmp_path, change):
     (lambda data: data.update(k="0.82"), "k is '0.82', not a number"),
     (lambda data: data.update(corner=""), "corner"),
     (lambda data: data.update(extra=1), "unknown extra"),
+    (lambda data: data.pop("filter_tau"), "missing filter_tau"),
+    (lambda data: data.update(filter_tau=0.0), "filter_tau is 0.0, not a positive number"),
+    (lambda data: data.update(filter_tau="0.39e-6"), "filter_tau is '0.39e-6', not a number"),
 ])
 def test_from_json_refuses(tmp_path, change, message):
     with pytest.raises(BenchError, match=message):

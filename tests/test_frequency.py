@@ -128,3 +128,57 @@ def test_inside_keeps_a_step_within_the_bracket():
     assert frequency.inside(0.6e-3, 0.4e-3, 0.5e-3) == pytest.approx(math.sqrt(0.4e-3 * 0.5e-3))
     assert frequency.inside(0.4e-3, 0.4e-3, 0.5e-3) == pytest.approx(math.sqrt(0.4e-3 * 0.5e-3))
     assert frequency.inside(-1e-3, 0.4e-3, 0.5e-3) == pytest.approx(math.sqrt(0.4e-3 * 0.5e-3))
+
+
+# regulator settling
+
+def test_settle_times_hold_five_filter_constants():
+    # the first run keeps the 14 us that xin's mean needs through Rf
+    # later steps hold the 3 us floor, which five of 0.39 us do not reach
+    assert frequency.settle_times(0.39e-6) == pytest.approx((14e-6, 3e-6))
+    assert frequency.settle_times(1.0e-6) == pytest.approx((14e-6, 5e-6))
+    assert frequency.settle_times(3.2e-6) == pytest.approx((16e-6, 16e-6))
+    for tau in (0.0, -1e-6, float("nan")):
+        with pytest.raises(frequency.BenchError, match="not a positive number"):
+            frequency.settle_times(tau)
+
+
+def test_state_deck_rounds_the_settle_up_to_whole_cycles(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
+    tran = [line for line in frequency.state_deck(1.8, 27, 0.4e-3, tmp_path, 1.95e-6).splitlines()
+            if line.startswith("tran ")]
+    # 46.8 cycles of settle become 47, then the 24-cycle window
+    assert float(tran[0].split()[2]) * F == pytest.approx(47 + 24)
+    tran = [line for line in frequency.state_deck(1.8, 27, 0.4e-3, tmp_path, 14e-6).splitlines()
+            if line.startswith("tran ")]
+    assert float(tran[0].split()[2]) * F == pytest.approx(336 + 24)
+
+
+def test_point_names():
+    assert frequency.point_name(1.62, -40.0) == "1p62v_m40c"
+    assert frequency.point_name(1.98, 125.0) == "1p98v_p125c"
+
+
+def test_main_prints_a_steady_amplitude_at_every_point(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    amplitudes = iter([0.41e-3, 0.43e-3, 0.40e-3, 0.44e-3])
+
+    def point(vdd, temp, folder, rm):
+        return {"amplitude": next(amplitudes), "rn_steady": rm, "reactance": -700.0 - temp,
+                "frequency": 24e6 + temp, "tau": 0.39e-6}
+
+    monkeypatch.setattr(frequency, "point", point)
+    assert frequency.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                   if not line.startswith("point "))
+    assert printed == {
+        "steady_1p62v_m40c_ma": "0.4100",
+        "steady_1p62v_p125c_ma": "0.4300",
+        "steady_1p98v_m40c_ma": "0.4000",
+        "steady_1p98v_p125c_ma": "0.4400",
+        "shift_estimate_ppm": printed["shift_estimate_ppm"],
+        "motional_min_ma": "0.4000",
+        "shift_ppm": f"{165 / (24e6 + 42.5) * 1e6:.4f}",
+    }

@@ -24,7 +24,7 @@ def typical_blocks():
                   x_drive=-437.0, amplitudes=amplitudes,
                   rn_boost=850 / (1 + (amplitudes / 4e-4) ** 2) - 20, x_boost=np.full(count, -1000.0),
                   rn_steady=580 / (1 + (amplitudes / 4e-4) ** 2) - 20, x_steady=np.full(count, -900.0),
-                  noise_boost=2.3e-17, noise_steady=1.25e-17)
+                  noise_boost=2.3e-17, noise_steady=1.25e-17, filter_tau=0.39e-6)
 
 
 # envelope of the whole start-up run
@@ -62,8 +62,36 @@ def test_model_figures_of_a_corner():
 
 def test_no_figure_is_printed_twice():
     model = startup_bench.corner_startup(typical_blocks(), startup.Crystal.from_deck(), 1, startup.BOOST_TIME)
-    names = list(model) + list(startup_bench.CIRCUIT_FIGURES) + ["model_crystal_ua", "model_chirp_us", "agreement_pct"]
+    names = (list(model) + ["alc_tau_us"] + list(startup_bench.CIRCUIT_FIGURES)
+             + ["model_crystal_ua", "model_chirp_us", "agreement_pct"])
     assert len(names) == len(set(names))
+
+
+def test_steady_figure_is_the_steady_bias_crossing_of_rm():
+    blocks = typical_blocks()
+    crystal = startup.Crystal.from_deck()
+    figures = startup_bench.corner_startup(blocks, crystal, 1, startup.BOOST_TIME)
+    # 580 / (1 + (a / 0.4 mA)^2) - 20 = Rm
+    expected = 0.4 * np.sqrt(580 / (crystal.rm + 20) - 1)
+    assert figures["steady_ma"] == pytest.approx(expected, rel=0.02)
+    steady = startup.Amplifier(blocks.amplitudes, blocks.rn_steady, "steady").steady_amplitude(crystal.rm)
+    assert figures["steady_ma"] == pytest.approx(steady * 1e3, rel=1e-12)
+
+
+def test_bench_prints_every_figure(tmp_path, monkeypatch, capsys):
+    circuit = {name: 1.0 + index for index, name in enumerate(startup_bench.CIRCUIT_FIGURES)}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(startup_bench, "corner", lambda: {"name": "typical", "vdd": 1.8, "temp": 27.0})
+    monkeypatch.setattr(startup_bench, "whole_circuit", lambda folder, run: circuit)
+    monkeypatch.setattr(startup_bench, "measure_in_run", lambda folder: typical_blocks())
+    startup_bench.bench()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    model = startup_bench.corner_startup(typical_blocks(), startup.Crystal.from_deck(), startup.RECOMMENDED_CYCLES,
+                                         startup.BOOST_TIME)
+    names = list(model) + list(circuit) + ["alc_tau_us", "model_crystal_ua", "model_chirp_us", "agreement_pct"]
+    assert sorted(printed) == sorted(names)
+    assert float(printed["alc_tau_us"]) == pytest.approx(0.39)
+    assert float(printed["steady_ma"]) == pytest.approx(model["steady_ma"], rel=1e-4)
 
 
 def test_bench_outside_signoff_fails(monkeypatch, capsys):
