@@ -36,7 +36,7 @@ layout_png: layout
 # each block's shortest bench at the crossings of the ranges, written to doc/crossings.md
 # A run that gives no value still leaves the table, with n/a in its place, and the target
 # then fails.
-CROSSING_BENCHES := chirp step amp_rn bias_start bias_loop leakage driver_rout divider_toggle amp_loop
+CROSSING_BENCHES := chirp step amp_rn bias_start bias_loop leakage driver_rout divider_toggle amp_loop alc_threshold alc_filter
 CROSSING_CORNERS := typical,typical_cold_low_vdd,typical_hot_high_vdd,slow_cold,fast_hot_low_vdd,slow_cold_low_rc,slow_hot_low_rc,fast_cold_high_rc,fast_hot_high_rc
 crossings: merged
 	status=0; signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \

@@ -1,15 +1,21 @@
 #!/usr/bin/env python3
 """Write doc/crossings.md from the values that `signoff sim signoff/crossings.toml` left."""
+import argparse
 import csv
 import math
 import re
-import sys
+import subprocess
 import tomllib
 from pathlib import Path
 
 CONFIG = Path("signoff/crossings.toml")
 LIMIT_FILES = [Path("signoff/naichirp.limits.toml"), Path("signoff/naichirp.toml")]
 MISS = "✗"
+LEVEL = "amp_loop.steady_ma"
+THRESHOLD = "alc_threshold.thr_ma"
+PROCESSES = ["tt", "ss", "ff"]
+# the regulated level holds within this over supply and temperature at one process corner
+HOLD_PCT = 10
 
 
 def load(path):
@@ -102,9 +108,85 @@ def logged(out, figure, corner):
     return float(found[-1].group(1)) if found else None
 
 
+def tree_commit():
+    """HEAD's short hash, and whether the working tree differs from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "an unknown commit"
+    return f"{head} with working-tree changes" if changed else head
+
+
+def spread_text(low, high, unit):
+    return f"{low:g} {unit}" if low == high else f"{low:g} to {high:g} {unit}"
+
+
+def level_section(corners, values, config):
+    """Level table by corner and one line a process on its movement over supply and temperature."""
+    rows = {spec["figure"]: spec["name"] for spec in config.get("spec", [])}
+    level = {c["name"]: values.get((rows.get(LEVEL), c["name"])) for c in corners}
+    threshold = {c["name"]: values.get((rows.get(THRESHOLD), c["name"])) for c in corners}
+    reference = level.get("typical")
+
+    table = ["| Corner | Process | Supply (V) | Temperature (C) | Passives | Level (mA) | Over typical | "
+             "Threshold (mA) |", "|---|---|---|---|---|---|---|---|"]
+    for corner in corners:
+        value = level[corner["name"]]
+        ratio = number(value / reference) if value is not None and reference else "n/a"
+        table.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
+                     f"{corner.get('res', 'typical')} | {number(value)} | {ratio} | "
+                     f"{number(threshold[corner['name']])} |")
+
+    # Passives move the level as 1/R, so only corners with the same passives are compared.
+    statements, verdicts = [], {}
+    for process in PROCESSES:
+        groups = {}
+        for corner in corners:
+            if corner["process"] == process:
+                groups.setdefault(corner.get("res", "typical"), []).append(corner)
+        judged = [group for group in groups.values() if len(group) > 1]
+        if not judged:
+            alone = ", ".join(c["name"] for group in groups.values() for c in group) or "none"
+            statements.append(f"- {process}: no two crossings share their passives (corners: {alone}), "
+                              "so the movement is not measured, which counts as missed.")
+            verdicts[process] = False
+            continue
+        for group in judged:
+            names = ", ".join(c["name"] for c in group)
+            supplies = sorted({c["vdd"] for c in group})
+            temps = sorted({c["temp"] for c in group})
+            where = (f"{spread_text(supplies[0], supplies[-1], 'V')} and "
+                     f"{spread_text(temps[0], temps[-1], 'C')} with {group[0].get('res', 'typical')} passives")
+            found = [level[c["name"]] for c in group]
+            if any(value is None for value in found):
+                statements.append(f"- {process}: no level at one of {names}, so the movement over {where} "
+                                  "is not measured, which counts as missed.")
+                verdicts[process] = False
+                continue
+            movement = 100 * (max(found) / min(found) - 1)
+            met = movement <= HOLD_PCT
+            verdicts[process] = verdicts.get(process, True) and met
+            statements.append(f"- {process}: {movement:.1f}% over {where} ({names}), "
+                              f"{'met' if met else 'missed'}.")
+        single = [group[0]["name"] for group in groups.values() if len(group) == 1]
+        if single:
+            statements[-1] += (f" {' and '.join(single)} {'has' if len(single) == 1 else 'have'} "
+                               "no other crossing with the same passives.")
+    return table, statements, verdicts
+
+
 def main():
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/crossings")
-    target = Path(sys.argv[2] if len(sys.argv) > 2 else "doc/crossings.md")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("out", nargs="?", default="build/crossings")
+    parser.add_argument("target", nargs="?", default="doc/crossings.md")
+    parser.add_argument("--command", default="make crossings", help="command that made the run")
+    parser.add_argument("--commit", help="commit the run was made on (default: the tree's own)")
+    arguments = parser.parse_args()
+    out, target = Path(arguments.out), Path(arguments.target)
+    commit = arguments.commit or tree_commit()
     config = load(CONFIG)
     corners = config["corner"]
     limits = limit_rows(limit_configs())
@@ -168,11 +250,13 @@ def main():
         corner_table.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | "
                             f"{corner['temp']} | {passives} |")
 
+    level_table, level_lines, verdicts = level_section(corners, values, config)
+
     benches = ", ".join(b["name"] for b in config["bench"])
     drawn = ", ".join(sorted(extracted)) or "none"
     lines = [
-        "Generated by `make crossings` (bench/crossings.py from signoff/crossings.toml); "
-        "edit those, not this file.",
+        f"Written by bench/crossings.py from signoff/crossings.toml and the run of `{arguments.command}` "
+        f"on {commit}. Edit those, not this file.",
         "",
         "# Crossing runs",
         "",
@@ -189,6 +273,18 @@ def main():
         "## Corners",
         "",
         *corner_table,
+        "",
+        "## Regulated level",
+        "",
+        f"The level is amp_loop's steady_ma, the motional current amplitude that xo_alc holds once boost "
+        f"is released, and the threshold is alc_threshold's thr_ma. At one process corner the level "
+        f"must hold within {HOLD_PCT}% over supply and temperature, counted as the highest level over "
+        "the lowest, less one. Resistors and capacitors move the level as 1/R of the poly, which is "
+        "the process tracking that we want, so only crossings with the same passives are compared.",
+        "",
+        *level_table,
+        "",
+        *level_lines,
         "",
         "## Figures",
         "",
@@ -222,6 +318,10 @@ def main():
             lines.append(f"| {row.get('cell', spec['cell'])} | {row['name']} | {corner} | {shown} | {limit_text(row)} |")
     else:
         lines.append("Every figure with a limit met it at every crossing.")
+    missed = [process for process in PROCESSES if verdicts.get(process) is False]
+    if missed:
+        lines += ["", f"The level's movement over supply and temperature missed {HOLD_PCT}% at "
+                  + ", ".join(missed) + " (see Regulated level)."]
     silent = sorted({(spec["figure"].split(".")[0], corner["name"])
                      for spec in config.get("spec", []) for corner in corners
                      if corner["name"] in ran and (spec["name"], corner["name"]) not in values})

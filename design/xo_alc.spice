@@ -37,21 +37,23 @@ xcc xin sense sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrs sense d2 vss sky130_fd_pr__res_high_po_1p41 l=20
 xcco xout senser sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 xrsr senser d2 vss sky130_fd_pr__res_high_po_1p41 l=20
+xcs sense d2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
+xcsr senser d2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 * Gain pair, 4.5 uA a side in weak inversion, so its 1/gm is a ratio of the reference's
 * resistor. 110 kohm loads over 2.6 kohm and 1/gm; about 210 to 240 mV of swing at the
 * comparison pair at the threshold (alc_threshold), out to 24 MHz with little loss.
 xm1 out1 sense s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 out2 senser s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrs1 s1 gtail vss sky130_fd_pr__res_high_po_1p41 l=10
-xrs2 s2 gtail vss sky130_fd_pr__res_high_po_1p41 l=10
+xrs1 s1 gtail vss sky130_fd_pr__res_high_po_1p41 l=5
+xrs2 s2 gtail vss sky130_fd_pr__res_high_po_1p41 l=5
 xmgt gtail alc_bias vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=2 ad=4.41 as=4.41 pd=30.98 ps=30.98
-xrl1 vdda out1 vss sky130_fd_pr__res_high_po_0p35 l=110
-xrl2 vdda out2 vss sky130_fd_pr__res_high_po_0p35 l=110
+xrl1 vdda out1 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrl2 vdda out2 vss sky130_fd_pr__res_high_po_0p35 l=150
 
 * Threshold, 235 mV at typical. A PTAT copy (1.2 uA) and the VGS of xmd1 over Rc (1.5 uA)
 * drop it across Rth. The PTAT share is set so that the level stays flat over temperature.
-xrth d2 cmb vss sky130_fd_pr__res_high_po_0p35 l=88
+xrth d2 cmb vss sky130_fd_pr__res_high_po_0p35 l=77
 xmth cmb alc_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmf cmb d2 sc vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrc sc vss vss sky130_fd_pr__res_high_po_0p35 l=340
