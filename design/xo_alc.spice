@@ -1,17 +1,17 @@
 * xo_alc: amplitude regulator
 *
 * The arm current is sensed through Cc from xin, less C0's share through 0.16 Cc from xout, into
-* matched poly resistors (w Cc Rs = 0.3). A degenerated pair amplifies it, and a second pair
+* matched poly resistors (w Cc Rs = 0.3) with Cs across them. A degenerated pair amplifies it, and a second pair
 * compares the amplified swing with the flat threshold d2 - cmb. Above the level its current,
 * mirrored 16 times less a fixed offset, lifts the filter node and steers the reference's copy
 * away from xo_bias's amplifier diode (amp_ctl). The floor stays in xo_bias.
 *
-* Level, amp_loop at the sign-off corners: 0.397 mA at typical. It follows 1/R of the poly and
-* the MIM share of the load against the crystal's fixed C0: 0.85 to 0.88 of typical at the slow
-* corners, 1.23 to 1.25 at the fast ones. The threshold's PTAT and VGS parts hold it within a
-* few percent over temperature at one process corner. Each flavour's global threshold at 3 sigma
-* moves it by 1.6% at most (pfet_01v8_lvt, through the bias mirrors), since the threshold, the
-* gain and the steering are each differential in one flavour.
+* Level, amp_loop at the sign-off corners: 0.381 mA at typical, 0.380 to 0.421 mA over the five.
+* Rs alone would make it follow 1/R of the poly (0.85 to 1.25 of typical), so Cs (w Cs Rs = 0.8)
+* takes part of the sense from a MIM ratio. The threshold's PTAT and VGS parts hold it flat over
+* temperature at one process corner. The threshold, the gain and the steering are each
+* differential in one flavour, so a flavour's global threshold moves the level only through the
+* bias mirrors (alc_threshold_global).
 
 .subckt xo_alc vdda vss en hold xin xout alc_bias amp_ctl
 
@@ -31,8 +31,8 @@ xmd2 d2 d2 d1 vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=3
 xmd1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcvb d2 vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* Sense, 0.40 pF into 4.9 kohm (w Cc Rs = 0.30) and 64 fF from xout. 0.4 pF beside C1 is 3%
-* of the load.
+* Sense, 0.40 pF into 4.9 kohm (w Cc Rs = 0.30) and 64 fF from xout, each with 1.1 pF across
+* (w Cs Rs = 0.8). 0.4 pF beside C1 is 3% of the load.
 xcc xin sense sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xrs sense d2 vss sky130_fd_pr__res_high_po_1p41 l=20
 xcco xout senser sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
@@ -41,8 +41,8 @@ xcs sense d2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 xcsr senser d2 sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
 
 * Gain pair, 4.5 uA a side in weak inversion, so its 1/gm is a ratio of the reference's
-* resistor. 110 kohm loads over 2.6 kohm and 1/gm; about 210 to 240 mV of swing at the
-* comparison pair at the threshold (alc_threshold), out to 24 MHz with little loss.
+* resistor. 150 kohm loads over 1.3 kohm and 1/gm give 158 to 197 mV of swing at the comparison
+* pair at the threshold over the corners (alc_threshold).
 xm1 out1 sense s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm2 out2 senser s2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrs1 s1 gtail vss sky130_fd_pr__res_high_po_1p41 l=5
@@ -51,7 +51,7 @@ xmgt gtail alc_bias vss vss sky130_fd_pr__nfet_01v8 w=15.2 l=2 ad=4.41 as=4.41 p
 xrl1 vdda out1 vss sky130_fd_pr__res_high_po_0p35 l=150
 xrl2 vdda out2 vss sky130_fd_pr__res_high_po_0p35 l=150
 
-* Threshold, 235 mV at typical. A PTAT copy (1.2 uA) and the VGS of xmd1 over Rc (1.5 uA)
+* Threshold, 206 mV at typical. A PTAT copy (1.2 uA) and the VGS of xmd1 over Rc (1.5 uA)
 * drop it across Rth. The PTAT share is set so that the level stays flat over temperature.
 xrth d2 cmb vss sky130_fd_pr__res_high_po_0p35 l=77
 xmth cmb alc_bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,7 +77,7 @@ xmco filt cd vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 m=16 ad=0.29 as=0.29 pd=2
 * The level sits where the comparison passes about 6% of its tail on average.
 xmoff filt alc_bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Filter, 1.0 pF on 350 kohm (0.36 us; alc_filter reads 0.31 to 0.54 us over the corners).
+* Filter, 1.0 pF on 350 kohm (0.36 us; alc_filter reads 0.32 to 0.56 us over the corners).
 * Rf and Rx return to vbase, so the steering compares (Ioff - I) Rf with Ix Rx and vbase drops out.
 xcf filt vss sky130_fd_pr__cap_mim_m3_1 w=22.6 l=22.6
 xrf filt vbase vss sky130_fd_pr__res_high_po_0p35 l=350

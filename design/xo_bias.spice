@@ -42,9 +42,9 @@ xoff_pa amp_ctl en vdda vdda sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0
 * amplifier mirror, 25 fingers: with the floor, 125 uA steady before regulation (amp_rn)
 xma amp_src amp_ctl vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 m=25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Floor, 2.5 fingers on pb, 11.4 uA at typical and 7.9 to 17.7 uA over the corners. It is under
-* 0.6 of the regulated pair current at every corner (amp_loop), and small-signal Rn there is
-* 49 to 98 ohm, under Rm at slow_hot.
+* Floor, 2.5 fingers on pb, 11.4 uA at typical and 7.9 to 17.7 uA over the corners. The pair
+* carries 1.57 to 2.47 times that at the level (amp_loop), and small-signal Rn at the floor is
+* about 50 to 98 ohm, under Rm at the slow corners.
 xfloor amp_src pb vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * boost fingers, 82 more for 493 uA in all; gates switched between amp_ctl and vdda so that

@@ -226,32 +226,32 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - The regulator's level rests on the threshold step between the standard and the low-threshold nfet. The kit's statistics move each flavour's threshold on its own, which no corner shows. The low-threshold nfet's global threshold alone at plus and minus 3 sigma moved the level to 0.339 and 0.513 mA at typical and to 0.249 mA at slow_hot, and at about 4.6 sigma the regulator takes the whole amplifier current at rest.
      - serious
      - A current sense with w Cc Rs at most 0.3, amplified by a ratio-set gain, against a flat threshold made of ratios and compared by a pair of one flavour.
-     - Not covered yet. The rebuilt regulator and its alc_threshold bench under each flavour's global threshold at plus and minus 3 sigma are still to come, and signoff/pending lists xo_alc_current_sense.
+     - xo_alc rebuilt: a current sense with w Cc Rs = 0.30, a ratio-set gain, a threshold made of a PTAT current and a VGS over poly, compared by one flavour. alc_threshold_global moves each flavour's global threshold by plus and minus 3 sigma at typical, and the threshold moves by 1.40% at most (row alc_threshold_global, at most 5%, CI run of commit 7673c3b). The floor's Rn with the control at its limit is 50.7 to 98.3 ohm (row regulator_floor_rn, missed at slow_hot and slow_cold, signoff/pending). The steady_ma rows hold at every corner (0.380 to 0.421 mA).
    * - R38
      - The filter's diode puts 300 to 840 kohm in series with its 200 kohm, so the pole sits at 1.5 to 3.4 us and not 0.9 us, and the model's grid hold and the frequency bench's settling rest on the wrong figure.
      - serious
      - The pole on a fixed resistor and capacitor, at most 1.5 us, measured by a bench whose figure the model and the frequency bench use.
-     - Not covered yet (alc_filter is not built).
+     - The filter is 1.0 pF on 350 kohm. alc_filter measures 0.32 to 0.56 us over the corners (CI run of commit 7673c3b) at both bias levels (row alc_filter_tau, at most 1.5 us). The startup and frequency benches run alc_filter at their own corner and hold five measured time constants, and at least 3 us, before each window (tests/test_blocks.py, tests/test_frequency.py). The model's steady amplitude agrees with amp_loop's within 1.6% at every corner, and the frequency search's amplitude with amp_loop's within 0.6% where they share a supply and temperature (slow_hot, fast_hot, CI run of commit 7673c3b).
    * - R39
      - The regulator shunts amp_src to ground, 138 of the 160 uA at typical, so steady power is 305 uW against the plan's 200 uW.
      - moderate
      - The control lowers the amplifier mirror's input, with a floor, and never shunts mirrored current.
-     - Not covered yet. steady_power (400 uW) is met at 305 uW; the project's 200 uW row comes with the rebuilt regulator.
+     - The control steers a copy of the reference away from the amplifier's own diode and shunts nothing. The project row steady_power_budget holds power.steady_uw to 200 uW at typical, and the power bench prints each block's share (99.9 uW, CI run of commit 7673c3b).
    * - R40
      - overshoot_pct is mostly the boost step over the steady level, and the loop is proportional through the diode, so the level moves 8 to 15% with the shunt current.
      - moderate
      - amp_loop also prints boost_ma and loop_overshoot_pct, the peak over the level being approached. The locked row keeps its definition.
-     - boost_ma is printed (0.434 to 0.494 mA, CI run of commit a0d18b2). loop_overshoot_pct is not built yet.
+     - amp_loop prints boost_ma and loop_overshoot_pct (row loop_overshoot, at most 5%): 0.19 to 0.21% over the five corners, and settle_release_us counted from the release (signoff sim on commit 1849e19).
    * - R41
      - At ss the level moves 10.3% with temperature, over the plan's 10%, and the notes called it the edge.
      - moderate
      - A miss is written as a miss, and the rebuilt threshold is flat over temperature.
-     - signoff/pending (xo_alc_current_sense) writes it as a miss. The rebuilt threshold is not covered yet.
+     - make crossings prints the level at each crossing and, per process, its movement over supply and temperature against 10% (doc/crossings.md). Its last run is on commit fc4502e, before the sense was made partly capacitive (2.9% at tt, 4.2% at ss, 2.0% at ff). On the sense as built, the frequency bench's search over 1.62 to 1.98 V and -40 to 125 C moves the level by 4.1% at tt, 3.0% at ss and 5.6% at ff (CI run of commit 7673c3b), each within 10%. make crossings has not been run on the sense as built.
    * - R42
      - Comments disagree with the measured figures: the tail current, the supply claim, the sense capacitor's share of the load, the shunt mirror's ratio, and m=4 copies that share one mismatch draw.
      - moderate
      - Comments follow measured figures, and devices whose mismatch matters are separate instances or use mult.
-     - Not covered yet. The comments of xo_alc are rewritten with the rebuilt regulator.
+     - xo_alc's and xo_bias's comments were rewritten with the rebuilt regulator and give the figures of amp_rn, amp_loop and alc_threshold. The pairs whose mismatch matters use m with mult. The sizes were read against the benches' figures, not by a second reviewer.
    * - R43
      - The datasheet's time from en to stay within 5% of the level is the 160 us boost release plus the settling after it, from a bench that starts at 22 uA with no chirp.
      - moderate
@@ -261,17 +261,17 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - No planted circuit fault moves a figure of the model any more, because ring_resistor_length now fails chirp_bottom.
      - moderate
      - One circuit fault aimed at a row of the model at one corner, so that it costs one startup run.
-     - The project row startup_budget holds startup.startup_us at typical to 110 us (93.6 us, CI run of commit 0602568). The planted fault boost_switch_from_vdda (tests/faults) takes the boost fingers' transmission gate from vdda instead of pb, so the fingers never conduct. The model's Rn at boost falls from 870 to 574 ohm and its start-up at typical rises to 147.7 us, and the faults check counts it caught (CI run of commit 0602568).
+     - The project row startup_budget holds startup.startup_us at typical to 110 us (93.6 us, CI run of commit 0602568). The planted fault boost_switch_from_vdda (tests/faults) takes the boost fingers' transmission gate from vdda instead of its diode (pb then, amp_ctl now), so the fingers never conduct. The model's Rn at boost falls from 870 to 574 ohm and its start-up at typical rises to 147.7 us, and the faults check counts it caught (CI run of commit 0602568).
    * - R45
      - The planted alc_reference_flavour leaves amp_loop with no figure, and a row without a value does not count as caught, so a regulator that kills the oscillator was a listed miss.
      - moderate
      - amp_loop prints steady_ma, the amplitude over its last 20 us, whether or not the level was reached, and the overshoot and settling figures only when it was.
-     - Under alc_reference_flavour the crystal rings down and amp_loop prints 0.0087 to 0.0107 mA over the five corners, and steady_amplitude_low catches the fault (CI run of commit 0602568). tests/test_amp_loop.py holds the level of runs that never settle to known answers.
+     - Under alc_reference_flavour the crystal rings down and amp_loop prints 0.0087 to 0.0107 mA over the five corners, and steady_amplitude_low catches the fault (CI run of commit 0602568). tests/test_amp_loop.py holds the level of runs that never settle to known answers. That fault went with the first regulator. The rebuilt regulator's faults are aimed at amp_rn, alc_filter and alc_threshold (design notes, Planted faults of the regulator).
    * - R46
      - CI took 186 CPU minutes, over 95 minutes of wall time on 2 cores. The system and model benches ran the same ring sweep and driver twice a corner, and the two regulator faults rerun amp_loop at five corners each.
      - moderate
      - One startup bench per corner, which runs the block simulations once beside the whole circuit, the chirp bench's runs shortened, and a budget of 170 CPU minutes.
-     - The startup bench (bench/startup.py) replaces the system and model benches, and the locked rows read startup.*. The chirp bench stops one code-63 period after its settle, 38% less CPU a run. KLU runs the four largest decks, and amp_loop stops at 260 us. CI took 166.0 CPU minutes and 27.5 minutes of wall time on 8 cores (CI run of commit 0602568, in the README). The regulator faults still rerun amp_loop at five corners.
+     - The startup bench (bench/startup.py) replaces the system and model benches, and the locked rows read startup.*. The chirp bench stops one code-63 period after its settle, 38% less CPU a run. KLU runs the four largest decks, and amp_loop stops at 260 us. CI took 166.0 CPU minutes and 27.5 minutes of wall time on 8 cores (CI run of commit 0602568, in the README). The regulator's faults now run the short benches instead of amp_loop at five corners.
    * - F5
      - The IP gives no clock and no ready flag, so the host holds boost for a fixed 160 us and squares XIN itself, and a part that starts in 93 us still costs 160 us of every wake.
      - serious
@@ -281,22 +281,22 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - With w Cc Rs at most 0.3 the sense is about 50 mV, less than a pair's own transition, so a bare pair sets the level by its PTAT curve and at 125 C goes to its limit at zero amplitude.
      - serious
      - The sense is amplified by a ratio-set gain to at least 7 nUT at 125 C before the comparison.
-     - Not covered yet (the plan of the rebuilt regulator).
+     - The sense is amplified in a weak-inversion pair into poly loads before the comparison. At the threshold it reaches 158 to 197 mV at the comparison pair (alc_threshold, signoff sim on commit 1849e19), 3.5 to 4.4 nUT at 125 C, under the plan's 7 nUT, and signoff/pending lists alc_sense_gain.
    * - P2
      - ready at 0.85 of the threshold fires at 0.75 to 0.80 of the settled level, because the proportional loop settles above its threshold's level.
      - serious
      - Two identical comparisons, ready on the full amplified sense and the regulator on a tap of it, with the droop held to 5% or removed.
-     - Not covered yet.
+     - The droop is printed by amp_loop (droop_pct, row regulator_droop, at most 5%) and misses at every corner, 21 to 38%. signoff/pending lists it with three recorded settings (design notes, Loop, droop and a limit cycle). The ready comparison is not built.
    * - P3
      - A floor at a small-signal Rn of 2 Rm sits on the regulated operating point at slow_hot, and a floor that tracks the reference holds fast_hot near 0.70 mA.
      - serious
      - The floor is at most 0.6 of the smallest regulated pair current, and its small-signal Rn stays above Rm.
-     - Not covered yet.
+     - amp_loop prints the pair current at the level over the floor measured in the same deck (row regulator_floor_ratio, at least 1.5): 1.57 to 2.47 over the five corners (signoff sim on commit 1849e19).
    * - P4
      - The amplifier mirror, the regulator's bias and the PTAT current all hang on the reference's own diode, so lowering the mirror's input lowers the threshold with it, a loop that latches at the floor.
      - serious
      - The amplifier and boost mirror get their own diode fed by a copy of the reference, and the control subtracts from that copy only.
-     - Not covered yet.
+     - The amplifier and boost fingers mirror their own diode amp_ctl, fed by xo_alc's copy of the reference, and the floor hangs on pb. amp_rn prints the threshold with the control at rest and at its limit (row regulator_threshold_still, at most 1%), under 1e-8% at every corner.
    * - P5
      - The plan's CPU lines add up to 181 to 226 minutes against 170, before a co-simulated amplitude loop with the squarer.
      - serious
@@ -306,7 +306,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - Steady power with the squarer comes to 200 to 225 uW against 200 uW.
      - moderate
      - A current budget for each block, printed by the power bench.
-     - Not covered yet.
+     - The power bench prints each block's supply current: reference 14.9, pair 12.2 and regulator 28.4 uA at typical, 99.9 uW in all (CI run of commit 7673c3b). The squarer is not built yet.
    * - P7
      - ready ends boost, and at 0.8 of the level the rest of the growth runs at steady bias, 4 to 7 us later.
      - moderate

@@ -1,50 +1,58 @@
 # naichirp
 
-naichirp is a 24 MHz crystal oscillator IP on SKY130 for the BLE radio of an industrial sensor chip, built on the 1.8 V devices for 1.62 to 1.98 V and -40 to 125 C. Its main figure is start-up time. A plain Pierce stage cannot raise its negative resistance past the ceiling set by the crystal's 2 pF shunt, so growth from noise takes hundreds of microseconds. We kick the crystal first: an untrimmed ring oscillator with a binary MIM bank sweeps a chirp down through the crystal's resonance, a three-state driver injects it on XOUT, and a SystemVerilog state machine steps the bank and then powers the ring down. A constant-gm biased Pierce stage, boosted during start-up, grows the oscillation from there, and an amplitude regulator holds it near 0.43 mA of motional current, below the pair's compression. Nothing is trimmed per part.
+naichirp is a 24 MHz crystal oscillator IP on SKY130 for the BLE radio of an industrial sensor chip, built on the 1.8 V devices for 1.62 to 1.98 V and -40 to 125 C. Its main figure is start-up time. A plain Pierce stage cannot raise its negative resistance past the ceiling set by the crystal's 2 pF shunt, so growth from noise takes hundreds of microseconds. We kick the crystal first: an untrimmed ring oscillator with a binary MIM bank sweeps a chirp down through the crystal's resonance, a three-state driver injects it on XOUT, and a SystemVerilog state machine steps the bank and then powers the ring down. A constant-gm biased Pierce stage, boosted during start-up, grows the oscillation from there, and an amplitude regulator holds it near 0.4 mA of motional current, below the pair's compression, by steering the amplifier's bias down above that level. Nothing is trimmed per part.
 
 ```
               vdda                                    vddc                                   vddd
                |                                       |                                      |
  en, boost --> xo_bias --amp_src--> xo_amp             ring_osc <== n1..n5 ==> cap_bank <== code[5:0]
  rst_n ---'      (constant gm,     (Pierce pair,         |  (poly R into          (6-bit MIM)     |
-                  boost fingers)    2 x 12 pF MIM,       |   each bank node)                      |
-                   |       ^        feedback switch)     v                                        |
-               alc_bias    |         |        |        divider (/2, 50%) --clk--> chirp_fsm (d_cosim, Icarus)
-                   v       |        xin      xout           |                        |  |  |
-                  xo_alc --'  <------|--------|             |                        |  |  '--> done
-                  (amplitude         |        |<------- inj_driver <---drive_en------'  |
-                   regulator,        '-[XTAL]-'                                ring_en--'
-                   held while drive_en is high)
+                  boost fingers,    2 x 12 pF MIM,       |   each bank node)                      |
+                  floor)            feedback switch)     v                                        |
+               alc_bias  ^amp_ctl    |        |        divider (/2, 50%) --clk--> chirp_fsm (d_cosim, Icarus)
+                   v     |          xin      xout           |                        |  |  |
+                  xo_alc-'  <--------|--------|             |                        |  |  '--> done
+                  (arm-current       |        |<------- inj_driver <---drive_en------'  |
+                   sense, steers     '-[XTAL]-'                                ring_en--'
+                   the amplifier's
+                   diode; held while
+                   drive_en is high)
 ```
 
 The crystal is off chip. In the benches it is a model with Lm 11 mH, Cm 4 fF, Rm 60 ohm and C0 2 pF (series resonance 23.9935 MHz).
 
 ## Results
 
-Every figure below comes from the CI run of commit 0602568 (`.ci/run` on a clean clone, 2026-12-24), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
+Every figure below comes from the CI run of commit 7673c3b (`.ci/run` on a clean clone, 2026-12-24), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
-| chirp_top, divided ring at code 0 | at least 28 MHz | 40.70 | 29.14 (slow_hot), 28.96 under mismatch | extracted core |
-| chirp_bottom, divided ring at code 63 | at most 20 MHz | 13.60 | 19.51 (fast_cold), 19.62 under mismatch | extracted core |
-| negative_resistance, steady bias | at least 400 ohm | 576 | 449 (slow_hot) | schematic |
-| frequency_shift over V and T | at most 20 ppm | 3.05 | 7.65 (fast_hot) | schematic |
-| steady_power, regulated amplitude | at most 400 uW | 305 | typical only | schematic |
+| chirp_top, divided ring at code 0 | at least 28 MHz | 40.64 | 29.14 (slow_hot), 28.97 under mismatch | extracted core |
+| chirp_bottom, divided ring at code 63 | at most 20 MHz | 13.60 | 19.51 (fast_cold), 19.61 under mismatch | extracted core |
+| negative_resistance, steady bias | at least 400 ohm | 564 | 431 (slow_cold) | schematic |
+| frequency_shift over V and T | at most 20 ppm | 1.43 | 5.66 (fast_hot) | schematic |
+| steady_power, regulated amplitude | at most 400 uW (200 project's own) | 99.9 | typical only | schematic |
 | powerdown_leakage | at most 1 uA | | 0.055 (fast_hot only) | extracted core |
-| amplitude_stability, overshoot over the regulated level | at most 20% | 10.8 | 15.9 (slow_hot) | schematic |
-| steady_amplitude_low and _high (project's own), regulated level | 0.315 to 0.525 mA | 0.430 | 0.379 (slow_hot), 0.453 (fast_cold) | schematic |
-| speedup, start-up without injection over with it | at least 2 | 3.73 | 3.39 (slow_cold) | model |
-| speedup_stretch | at least 3 (stretch) | 3.73 | 3.39 (slow_cold), met | model |
-| Start-up time, cycles = 1, boost released at 160 us | spread within 25% of typical | 93.6 us | 112.6 us (fast_hot), 1.203 of typical; low side 0.994 (fast_cold) | model |
-| startup_budget (project's own), start-up at typical | at most 110 us | 93.6 us | typical only | model |
-| model_agreement, crystal current at the chirp's end | at most 20% | 6.9 | 6.9 (typical) | model against whole circuit |
-| function, crystal current at the chirp's end, N = 4 | at least 10 uA | 22.49 | 18.83 (slow_cold) | whole circuit, extracted core |
-| handover_growth (project's own) | at least 12% | 19.8 | 14.2 (fast_hot) | whole circuit, extracted core |
-| restart_off_time, from 0.525 mA to 2 uA | at most 400 us | 274 | 291 (slow_hot) | schematic |
+| amplitude_stability, overshoot over the regulated level | at most 20% | 2.47 | 3.51 (slow_hot) | schematic |
+| steady_amplitude_low and _high (project's own), regulated level | 0.315 to 0.525 mA | 0.381 | 0.380 (slow_cold), 0.421 (fast_hot) | schematic |
+| loop_overshoot (project's own), over the level being approached | at most 5% | 0.20 | 0.21 (fast_hot) | schematic |
+| alc_filter_tau (project's own), regulator filter | at most 1.5 us | 0.42 | 0.56 (slow_hot) | schematic |
+| alc_threshold_global (project's own), each flavour at 3 sigma | at most 5% | 1.40 | typical only | schematic |
+| regulator_floor_ratio (project's own), pair current at the level over the floor | at least 1.5 | 1.65 | 1.57 (fast_cold) | schematic |
+| regulator_floor_rn (project's own), Rn with the control at its limit | at least 60 ohm | 70.7 | **50.7 (slow_hot), missed** | schematic |
+| regulator_droop (project's own), level over the control's first 2% move | at most 5% | 32.6 | **38.4 (slow_hot), missed** | schematic |
+| speedup, start-up without injection over with it | at least 2 | 3.84 | 3.37 (slow_hot) | model |
+| speedup_stretch | at least 3 (stretch) | 3.84 | 3.37 (slow_hot), met | model |
+| Start-up time, cycles = 1, boost released at 160 us | spread within 25% of typical | 88.5 us | 109.8 us (fast_hot), 1.240 of typical; low side 0.933 (fast_cold) | model |
+| startup_budget (project's own), start-up at typical | at most 110 us | 88.5 us | typical only | model |
+| model_agreement, crystal current at the chirp's end | at most 20% | 6.8 | 6.8 (typical) | model against whole circuit |
+| function, crystal current at the chirp's end, N = 4 | at least 10 uA | 22.57 | 18.60 (slow_cold) | whole circuit, extracted core |
+| handover_growth (project's own) | at least 12% | 19.8 | 14.3 (fast_hot) | whole circuit, extracted core |
+| restart_off_time, from 0.525 mA to 2 uA | at most 400 us | 275 | 293 (slow_hot) | schematic |
 | chirp_step (project's own) | at most 3% | 2.08 | **3.16 (slow_hot), missed** | extracted core |
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | | 1.58 ns, 0.092 ns, 0 | stock OpenROAD flow, slow and fast Liberty, 5% derate |
 
-The whole start-up on transistors at typical (`make transistor_startup` on commit a0d18b2, outside CI) reaches 90% at 95.5 us, against 93.5 us in the model. The rest of the figures, the operating states, the boost time, the start-up energy, the minimum off time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). One row is missed and stands in signoff/pending with three recorded attempts (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%. signoff/pending also lists the regulator's sense, which reads xin's voltage and not the coupling capacitor's current that its plan asks for, and the clock output and ready flag, which are not built yet. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each), and the six planted faults of naichirp.toml are all caught: a regulator threshold device of the wrong flavour (steady_amplitude_low, 0.0087 mA), the regulator's xout divider swapped (steady_amplitude_low, 0.233 mA), the boost fingers' switch fed from vdda (startup_budget, 147.7 us in the model), the driver's pull-up of the wrong flavour (powerdown_leakage), the ring's resistor length (chirp_bottom) and a short dwell in the state machine (logic_bench).
+The whole start-up on transistors (`make transistor_startup`, outside CI) was last completed on commit fc4502e, before the sense was made partly capacitive: 94.0 us against 91.3 us in the model at typical. The rest of the figures, the operating states, the boost time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). Three rows are missed and stand in signoff/pending with three recorded attempts each (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%, the regulator's droop is 21 to 38% against 5%, and the small-signal Rn with the regulator stuck at its limit is about 51 ohm at the slow corners, under Rm. signoff/pending also lists the amplified sense, short of the plan's 7 nUT at 125 C, and the clock output and ready flag, which are not built yet. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each). Seven of the eight planted faults of naichirp.toml are caught (CI run of commit 7673c3b). They are the regulator's steering pair swapped (negative_resistance, 50.6 ohm at slow_hot), its filter capacitor too large (alc_filter_tau, 2.04 to 3.43 us), its sense coupled from xin twice (regulator_threshold_level, 0.547 to 0.625 mA), the boost fingers' switch fed from vdda (startup_budget, 142.4 us in the model), the driver's pull-up of the wrong flavour (powerdown_leakage), the ring's resistor length (chirp_bottom) and a short dwell in the state machine (logic_bench). The eighth, a threshold device of the wrong flavour, moves the threshold by 17% but stays inside its row's band, so it stands in signoff/pending as a listed miss.
 
 ![Start-up with and without injection](doc/startup_corners.png)
 
@@ -60,7 +68,7 @@ The tests build the state machine, the drawn core (build/gds) and its extracted 
 
     make test
 
-Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1651 s (27.5 minutes) of wall time on 8 cores and 166.0 CPU minutes (user 9837 s and system 123 s of all its processes, read with /usr/bin/time -v), with nothing else running on the machine. The CPU budget is 170 minutes, so that a 2-core machine stays well inside CI's 120 minutes. The largest share is the startup bench, one run a corner and one more under the planted boost fault: 10.1 (fast_hot) to 14.7 (fast_cold) CPU minutes a corner, 62 minutes for the five, of which the whole-circuit run is about 9 and the ring sweep about 3.5 (`signoff sim signoff/naichirp.toml startup` at each corner on commit 0602568, five at a time on the machine). Then come the frequency bench (12 to 13 minutes of wall time at each of three corners), amp_loop (about 110 s a run, five runs and ten more under the two regulator faults), the chirp bench (53 runs and five under the ring fault, 8 to 15 s each after it was shortened from about 18 s) and the step bench (five runs of about a minute). The design notes (CI over its CPU budget after the merge) give what was trimmed to get here: the system and model benches merged into the startup bench, the chirp bench stopped one code-63 period after its settle, KLU in the four largest decks, and amp_loop stopped at 260 us. Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
+Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run named above it took 1941 s (32.4 minutes) of wall time on 8 cores and 178.3 CPU minutes (user 10554 s and system 145 s of all its processes, read with /usr/bin/time -v). The whole start-up on transistors ran on one more core beside it. That is over the budget of 170 CPU minutes, which keeps a 2-core machine well inside CI's 120 minutes, and signoff/pending lists it. The largest share is the startup bench, one run a corner and one more under the planted boost fault, about 11 to 15 CPU minutes each. Then come the frequency bench (three corners), amp_loop (five runs of about 2 minutes to 290 us), the chirp bench (53 runs and five under the ring fault) and the step bench. The regulator's faults now run the short benches (alc_threshold, alc_filter, amp_rn) instead of amp_loop at five corners, which saved about 20 CPU minutes. The new benches added about 5, and the Rn grid's longer hold (at least 3 us, with more points through the knee) and amp_loop's later boost release added more than the faults saved. Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
 
 `signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today naichirp.toml ends with SIGNOFF OPEN, because the row listed in signoff/pending fails (chirp_step), and the four drawn cells' configurations end with SIGNOFF PASS.
 

@@ -1,6 +1,6 @@
 # naichirp datasheet
 
-naichirp is a 24 MHz Pierce crystal oscillator for SKY130 that starts the crystal with a chirp before its amplifier takes over. An untrimmed ring oscillator sweeps down through the crystal's resonance and a three-state driver puts the sweep on xout, and a Pierce stage at a boosted bias then grows the oscillation from the injected current. An amplitude regulator holds the motional current near 0.43 mA, below the pair's compression. It runs from 1.62 to 1.98 V over -40 to 125 C on the 1.8 V devices, with the 6 pF load on chip and no per-part trim.
+naichirp is a 24 MHz Pierce crystal oscillator for SKY130 that starts the crystal with a chirp before its amplifier takes over. An untrimmed ring oscillator sweeps down through the crystal's resonance and a three-state driver puts the sweep on xout, and a Pierce stage at a boosted bias then grows the oscillation from the injected current. An amplitude regulator holds the motional current near 0.38 to 0.42 mA, below the pair's compression. It runs from 1.62 to 1.98 V over -40 to 125 C on the 1.8 V devices, with the 6 pF load on chip and no per-part trim.
 
 ## Pins
 
@@ -30,7 +30,7 @@ The three supplies are tied together on the chip. They are separate pins so that
 
 rst_n low with en high holds the power-down state as well. If en falls at any time, every block returns to power-down asynchronously.
 
-A wake at typical runs as follows. en and boost rise together while rst_n is already high. The reference biases the amplifier within half a microsecond, and the ring starts at once. The state machine leaves reset two divided-clock cycles later, holds code 0 (the highest frequency) for N cycles and then steps the code up to 63, so the chirp sweeps down through the crystal's resonance. After code 63 it raises done, which releases the driver, closes the feedback resistor and stops the ring. At typical with the recommended setting this happens about 13 us after en. The amplifier then grows the motional current, which stays above 90% of its steady amplitude from 93 us on. Near 0.47 mA the regulator takes the amplifier's current down, the amplitude peaks about 11% over its level and settles. The host lowers boost at 160 us and the amplitude settles at the regulated 0.43 mA. Note that done only marks the end of the chirp. It does not say that the crystal has reached its amplitude.
+A wake at typical runs as follows. en and boost rise together while rst_n is already high. The reference biases the amplifier within half a microsecond, and the ring starts at once. The state machine leaves reset two divided-clock cycles later, holds code 0 (the highest frequency) for N cycles and then steps the code up to 63, so the chirp sweeps down through the crystal's resonance. After code 63 it raises done, which releases the driver, closes the feedback resistor and stops the ring. At typical with the recommended setting this happens about 13 us after en. The amplifier then grows the motional current, which stays above 90% of its steady amplitude from 88.5 us on. Near 0.39 mA the regulator takes the amplifier's current down, and the amplitude peaks about 2.5% over its steady level and settles. The host lowers boost at 160 us and the amplitude settles at the regulated 0.381 mA. Note that done only marks the end of the chirp. It does not say that the crystal has reached its amplitude.
 
 ### Start-up time
 
@@ -38,11 +38,11 @@ Start-up time is the time from the rising edge of en until the crystal's motiona
 
 ### Boost time
 
-boost must be released 160 us after en rises, at every corner. The IP gives the host no amplitude flag, and the host cannot tell which corner a part sits at, so one fixed time serves all of them. The slowest corner reaches 90% at 112.6 us with boost held (fast_hot, model, CI run of commit 0602568), so 160 us leaves 42% for the host's timer, and it is the release that the amplitude loop bench (amp_loop) runs at every corner, where each has settled at its regulated level before it. The start-up time with boost released at 160 us is the same as with boost held. Holding boost longer costs current (about 551 uA of vdda at typical against 166 uA at the steady bias) and holds the amplitude about 9% above its steady level (0.471 against 0.430 mA at typical, amp_loop).
+boost must be released 160 us after en rises, at every corner. The IP gives the host no amplitude flag, and the host cannot tell which corner a part sits at, so one fixed time serves all of them. The slowest corner reaches 90% at 109.8 us with boost held (fast_hot, model, CI run of commit 7673c3b), so 160 us leaves 46% for the host's timer. The amplitude loop bench (amp_loop) releases boost later, at 190 us, because its own start from 22 uA without a chirp reaches the level at fast_hot only near 145 us. The start-up time with boost released at 160 us is the same as with boost held. Holding boost longer holds the amplitude about 2.4% above its steady level (0.390 against 0.381 mA at typical, amp_loop). The regulator takes the boost current down, so holding boost costs little current once the level is reached.
 
 ### Start-up energy
 
-From en to the start-up time the IP draws about 111 nJ at typical: the chirp core's current over the chirp (0.81 mA for 12.6 us on vddc) and vdda at boost over the whole start-up (0.55 mA for 93 us: reference, amplifier and regulator). Over the corners it is 82 nJ (slow_cold, 1.62 V) to 205 nJ (fast_hot, 1.98 V). These are estimates from the figures of the CI run of commit a0d18b2 (the whole-circuit run for the chirp, amp_rn for the boost currents, the model for the times). They take vdda at its boost value until the start-up time, a little over what it draws once the regulator acts, and leave out the state machine's vddd.
+From en to the start-up time the IP draws about 111 nJ at typical: the chirp core's current over the chirp (0.81 mA for 12.6 us on vddc) and vdda at boost over the whole start-up (0.55 mA for 93 us: reference, amplifier and regulator). Over the corners it is 82 nJ (slow_cold, 1.62 V) to 205 nJ (fast_hot, 1.98 V). These are estimates from the figures of the CI run of commit a0d18b2, with the first regulator, and were not redone for the rebuilt one (the whole-circuit run for the chirp, amp_rn for the boost currents, the model for the times). They take vdda at its boost value until the start-up time, a little over what it draws once the regulator acts, and leave out the state machine's vddd.
 
 ### Minimum off time
 
@@ -50,7 +50,7 @@ en must stay low for at least 0.4 ms between wakes. While en is low a damping pa
 
 ### Cycles setting
 
-The recommended setting is cycles = 1, which gives N = 4 divided-ring cycles per code. In the model's sweep at typical it gives the shortest start-up, 93.5 us, against 96.1 us at N = 2 and 94.4 us at N = 6. Longer dwells inject more current but lengthen the chirp by more than they save in growth. The whole sweep, every setting at typical, is in [cycles.md](cycles.md), which `make cycles` writes.
+The recommended setting is cycles = 1, which gives N = 4 divided-ring cycles per code. In the model's sweep at typical with the first regulator it gave the shortest start-up, 93.5 us, against 96.1 us at N = 2 and 94.4 us at N = 6. The sweep was not rerun with the rebuilt regulator. Longer dwells inject more current but lengthen the chirp by more than they save in growth. The whole sweep, every setting at typical, is in [cycles.md](cycles.md), which `make cycles` writes.
 
 ![Start-up with and without injection at the five corners](startup_corners.png)
 
@@ -69,15 +69,15 @@ The IP is characterised with the crystal below, a bench model of a 24 MHz part. 
 | Series resonance | 23.9935 MHz |
 | Load capacitance | 6 pF, on chip (two 12 pF MIM capacitors, one from each of xin and xout to vss). No external capacitors |
 | Resonance with the 6 pF load | 23.9995 MHz |
-| Drive level at steady amplitude | 5.6 uW at typical (0.430 mA), 6.1 uW at most (fast_cold, 0.453 mA) |
-| Drive level at the start-up's peak | 7.4 uW at most (fast_cold, 0.496 mA, 9.5% over its level) |
-| Drive level with boost held | 7.3 uW at most (fast_hot, 0.494 mA) |
+| Drive level at steady amplitude | 4.4 uW at typical (0.381 mA), 5.3 uW at most (fast_hot, 0.421 mA) |
+| Drive level at the start-up's peak | 5.6 uW at most (fast_hot, 0.433 mA, 2.8% over its level) |
+| Drive level with boost held | 5.6 uW at most (fast_hot, 0.433 mA) |
 
-The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 with the amplitudes of the amplitude loop bench (amp_loop) in the CI run of commit a0d18b2.
+The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 with the amplitudes of the amplitude loop bench (amp_loop) in the CI run of commit 7673c3b.
 
 ## Characteristics
 
-The start-up figures come from the CI run of commit 0602568 and every other figure in this section from the CI run of commit a0d18b2 (`.ci/run` on a clean clone, 2026-12-24, both with the same circuits), taken from signoff's results table and the benches' logs of those runs. Start-up figures come from the startup bench's model at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
+The start-up and amplitude regulation figures come from the CI run of commit 7673c3b (`.ci/run` on a clean clone, 2026-12-24), taken from signoff's results table and the benches' logs. The rows of the last table that the regulator does not touch are still those of the CI run of commit a0d18b2, and each row that was redone names 7673c3b. Start-up figures come from the startup bench's model at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
 
 Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C, with the resistors and capacitors at their matching corner), and name the corner where they occur.
 
@@ -85,37 +85,44 @@ Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Start-up time | cycles = 1, boost released at 160 us | 93.0 (fast_cold) | 93.6 | 112.6 (fast_hot) | us |
-| Start-up time without injection | growth from noise, boost held | 348.7 (typical) | 348.7 | 426.8 (fast_hot) | us |
-| Speedup (start-up time without injection over start-up time) | | 3.39 (slow_cold) | 3.72 | 4.19 (fast_cold) | |
-| Start-up time over typical | | 0.994 (fast_cold) | 1.00 | 1.203 (fast_hot) | |
+| Start-up time | cycles = 1, boost released at 160 us | 82.6 (fast_cold) | 88.5 | 109.8 (fast_hot) | us |
+| Start-up time without injection | growth from noise, boost held | 339.7 (typical) | 339.7 | 417.9 (fast_hot) | us |
+| Speedup (start-up time without injection over start-up time) | | 3.37 (slow_hot) | 3.84 | 4.46 (fast_cold) | |
+| Start-up time over typical | | 0.933 (fast_cold) | 1.00 | 1.240 (fast_hot) | |
 | Chirp length | cycles = 1 | 8.95 (fast_cold) | 12.67 | 18.17 (slow_hot) | us |
-| Injected current at the end of the chirp | cycles = 1 | 18.1 (slow_cold) | 24.0 | 35.6 (fast_cold) | uA |
-| Growth under the regulator's knee (compression_us) | time to 90% over the small-signal growth | 3.0 (slow_cold) | 4.9 | 19.9 (fast_hot) | us |
-| Steady motional current amplitude | boost low, model | 0.390 (slow_hot) | 0.438 | 0.489 (fast_cold) | mA |
+| Injected current at the end of the chirp | cycles = 1 | 18.2 (slow_cold) | 24.1 | 35.1 (fast_cold) | uA |
+| Growth under the regulator's knee (compression_us) | time to 90% over the small-signal growth | 3.5 (typical) | 3.5 | 18.7 (fast_hot) | us |
+| Steady motional current amplitude | boost low, model | 0.386 (slow_cold) | 0.388 | 0.420 (fast_hot) | mA |
 
 The growth without injection starts from a noise floor of 1.0 to 1.6 nA. ngspice's devices are silent in transient, so the floor is an estimate from the amplifier's .noise density at 24 MHz and the thermal noise of Rm.
 
-fast_hot starts slowest although it injects more current and has a short chirp. Its Rn at boost is the lowest (733 ohm against 872 at typical, amp_rn), because it already sits at its own Rn peak, which no boost level moves, and its Rn falls earliest with amplitude (plot below), so its last stretch to 90% takes 19.9 us against 4.9 us at typical.
+fast_hot starts slowest although it injects more current and has a short chirp. Its Rn at boost is the lowest (amp_rn), because it already sits at its own Rn peak, which no boost level moves, and its Rn falls earliest with amplitude (plot below), so its last stretch to 90% takes 18.7 us against 3.5 us at typical.
 
 ![Rn against amplitude at both bias levels](rn_amplitude.png)
 
-The plot shows the amplifier's large-signal negative resistance against the motional-current amplitude at 24 MHz, at boost (solid) and at steady bias (dashed), from the model's block simulations with the 2 pF shunt across the arm and the regulator acting. The steady amplitude is where each curve meets Rm = 60 ohm, and the regulator's knee is where the curves drop.
+The plot shows the amplifier's large-signal negative resistance against the motional-current amplitude at 24 MHz, at boost (solid) and at steady bias (dashed), from the model's block simulations with the 2 pF shunt across the arm and the regulator acting. It was drawn from the first regulator's runs and has not been redrawn for the rebuilt one, whose knee is sharper and lies near 0.38 to 0.42 mA. The steady amplitude is where each curve meets Rm = 60 ohm, and the regulator's knee is where the curves drop.
 
-### Amplitude regulation (amp_loop bench)
+### Amplitude regulation
 
-The amplitude loop bench runs the amplifier, reference and regulator with the crystal from 5% of the level, boost high and the regulator at rest, and releases boost at 160 us. It starts at 22 uA with no chirp, so its times describe the loop and not the start-up, which the model gives above.
+The regulator senses the crystal's arm current through small MIM couplings from xin and xout, amplifies it, and compares it with a threshold made of ratios. Above its level it steers a copy of the reference current away from the amplifier's bias diode, down to a floor that no control state removes. Its filter is held at no action while the driver runs and while en is low.
+
+The amplitude loop bench (amp_loop) runs the amplifier, reference and regulator with the crystal from 22 uA (about 5% of the level), boost high and the regulator at rest, and releases boost at 190 us. It has no chirp, so its times describe the loop and not the start-up, which the model gives above. The threshold and filter rows come from the short benches alc_threshold and alc_filter.
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Regulated motional current amplitude | boost low | 0.379 (slow_hot) | 0.430 | 0.453 (fast_cold) | mA |
-| Amplitude with boost held | before the release | 0.434 (slow_hot) | 0.471 | 0.494 (fast_hot) | mA |
-| Peak over the regulated level during start-up | | 9.5 (fast_cold) | 10.8 | 15.9 (slow_hot) | % |
-| Settling within 5% of the level after the boost release | counted from the release at 160 us | 9.7 (fast_cold) | 13.7 | 28.1 (slow_hot) | us |
-| Regulator's take below its knee | where the amplitude first reaches 0.7 of the level, in percent of the amplifier's current | 0.18 (slow_hot) | 0.29 | 0.34 (slow_cold) | % |
-| Regulator's own current | vdda | 20.6 (slow_cold) | 27.4 | 38.9 (fast_hot) | uA |
+| Regulated motional current amplitude | boost low | 0.380 (slow_cold) | 0.381 | 0.421 (fast_hot) | mA |
+| Amplitude with boost held | before the release | 0.390 (typical) | 0.390 | 0.433 (fast_hot) | mA |
+| Peak over the regulated level during start-up | | 2.00 (fast_cold) | 2.47 | 3.51 (slow_hot) | % |
+| Peak over the level being approached | boost level before the release, steady level after | 0.19 (slow_cold) | 0.20 | 0.21 (fast_hot) | % |
+| Settling within 5% of the level after the boost release | counted from the release | 0 | 0 | 0 | us |
+| Amplifier current at the level | boost low | 17.8 (fast_cold) | 18.8 | 38.4 (fast_hot) | uA |
+| Floor current | control at its limit | 7.9 (slow_cold) | 11.4 | 17.7 (fast_hot) | uA |
+| Fall of the amplifier current below the knee | at 0.7 of the level, negative for a rise | -2.39 (slow_cold) | -1.28 | -0.21 (slow_hot) | % |
+| Threshold in arm current | amplifier current 2% down, boost low | 0.322 (slow_hot) | 0.329 | 0.372 (fast_cold) | mA |
+| Level over the threshold | | 1.13 (fast_cold) | 1.16 | 1.20 (slow_hot) | |
+| Filter time constant | regulated point, both bias levels | 0.32 (fast_cold) | 0.42 | 0.56 (slow_hot) | us |
 
-At the typical process the level holds within 7.4% over supply and temperature (0.405 mA at 1.98 V and 125 C, 0.435 mA at 1.62 V and -40 C), and over the crossings of process, supply, temperature and passives it runs from 0.354 to 0.486 mA ([crossings.md](crossings.md), `make crossings`). It follows the MIM capacitors' corner upward and falls with temperature.
+Under process statistics the level moves little. Each device flavour's global threshold at plus and minus 3 sigma moves the threshold by 1.40% at most (alc_threshold_global at typical, limit 5%). Over the corners the level follows the poly resistors and the MIM capacitors only in part, because each sense resistor has a MIM capacitor across it. It is 1.00 of typical at the slow corners and 1.10 at the fast ones. Mismatch was not run on the regulator. The droop (the level over the threshold, 13 to 20%) is larger than the plan's 5%, and the small-signal Rn with the control stuck at its limit is about 50 ohm at the slow corners, under Rm, so a regulator stuck there would not start the crystal (Rows not met).
 
 ### Other characteristics
 
@@ -127,16 +134,16 @@ At the typical process the level holds within 7.4% over supply and temperature (
 | Crystal current at the end of the chirp | cycles = 1 | 18.77 (slow_cold) | 22.48 | 34.70 (fast_cold) | uA | whole circuit |
 | Growth of the crystal current in the 5 us after the driver releases | boost high | 14.24 (fast_hot) | 19.75 | 19.94 (slow_cold) | % | whole circuit |
 | Chirp core current during the chirp | vddc | 555 (slow_cold) | 813 | 1237 (fast_hot) | uA | whole circuit |
-| Small-signal negative resistance at 24 MHz, 2 pF shunt | steady bias | 449.1 (slow_hot) | 576.2 | 714.1 (fast_cold) | ohm | schematic |
+| Small-signal negative resistance at 24 MHz, 2 pF shunt | steady bias, 7673c3b | 430.6 (slow_cold) | 564.3 | 701.1 (fast_cold) | ohm | schematic |
 | Small-signal negative resistance at 24 MHz, 2 pF shunt | boost | 733.3 (fast_hot) | 871.7 | 871.7 (typical) | ohm | schematic |
 | Amplifier current | boost | 360 (slow_cold) | 513 | 758 (fast_hot) | uA | schematic |
-| Frequency span caused by the amplifier | 1.62 to 1.98 V and -40 to 125 C, at each process corner | 3.05 (tt) | 3.05 | 7.65 (ff) | ppm | schematic |
-| Steady power | ring off, boost low, regulated amplitude, typical only | | 304.8 | | uW | schematic |
+| Frequency span caused by the amplifier | 1.62 to 1.98 V and -40 to 125 C, at each process corner, 7673c3b | 1.10 (ss) | 1.43 | 5.66 (ff) | ppm | schematic |
+| Steady power | ring off, boost low, regulated amplitude, typical only, 7673c3b | | 99.9 | | uW | schematic |
 | Reference start-up after en | to 90% of its current | 0.21 (slow_hot) | 0.25 | 0.30 (slow_cold) | us | schematic |
 | Reference loop gain peak | | 0.339 (fast_hot) | 0.347 | 0.360 (slow_cold) | | schematic |
 | Chirp core current in power-down | en low, fast_hot only | | | 0.055 | uA | extracted core |
 | Chirp core current after the chirp | done high | -0.002 (slow_cold) | 0.004 | 0.050 (fast_hot) | uA | whole circuit |
-| Ring-down to 2 uA | en low, from 0.525 mA | 268.0 (fast_hot) | 274.3 | 291.2 (slow_hot) | us | schematic |
+| Ring-down to 2 uA | en low, from 0.525 mA, 7673c3b | 268.9 (fast_hot) | 275.4 | 293.1 (slow_hot) | us | schematic |
 
 The two chirp frequency rows also hold under 12 fixed-seed mismatch samples, code 0 at the slow corners and code 63 at the fast corners (worst 28.96 MHz at slow_hot and 19.62 MHz at fast_cold). The state machine is clocked by the divided ring, at most 55 MHz (code 0 at fast_cold), and is constrained at 10 ns with a 5% derate. After the stock OpenROAD flow it has 1.58 ns of setup slack at the slow corner, 0.092 ns of hold slack at the fast corner, and no routing or design-rule violation (`bash flow/run.sh` in the same CI run).
 
@@ -151,8 +158,10 @@ The results table of record is signoff's own, written in every CI run and kept a
 | Row | Limit | Worst or best figure | Status |
 |---|---|---|---|
 | Step between codes around 24 MHz (project's own) | at most 3% | 3.16% at slow_hot (extracted core, CI) | missed |
+| Regulator droop (project's own) | at most 5% | 21.5% at fast_hot, 38.4% at slow_hot | missed |
+| Rn with the regulator at its limit (project's own) | at least 60 ohm | 50.7 ohm at slow_hot, 51.1 at slow_cold | missed |
 
-The start-up spread (0.994 to 1.203 of typical, goals 0.75 and 1.25), the speedup (3.39 at worst, at least 2) and its stretch (at least 3) are met in the model. The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 1.3 to 6.9% over the corners (model_agreement, at most 20%, CI run of commit 0602568). The regulator senses xin's voltage rather than the coupling capacitor's current that its plan asks for, and signoff/pending lists that beside the open row, each with its attempts or reason.
+The start-up spread (0.933 to 1.240 of typical, goals 0.75 and 1.25), the speedup (3.37 at worst, at least 2) and its stretch (at least 3) are met in the model. The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 0.3 to 6.8% over the corners (model_agreement, at most 20%). All three figures are from the CI run of commit 7673c3b. signoff/pending lists each open row with its attempts, and also the amplified sense, which is short of the plan's 7 nUT at 125 C.
 
 ## Whole circuit and layout
 

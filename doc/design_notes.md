@@ -287,69 +287,64 @@ bias_start took the settling time as the last time the reference current was out
 
 ## Amplitude regulator
 
-The amplifier's own steady amplitude sits at the swing limit (1.05 to 1.35 mA of motional current), where the pair's large-signal Rn has collapsed, so the last stretch of growth to 90% took 80 to 185 us of a 226 to 303 us start-up (Start-up far longer than the first-order estimate). xo_alc holds the amplitude near 0.43 mA instead, below that compression, and the boost then goes up for the slow corners (82 fingers in xo_bias, about 515 uA at typical).
+The amplifier's own steady amplitude sits at the swing limit (1.05 to 1.35 mA of motional current), where the pair's large-signal Rn has collapsed, so the last stretch of growth to 90% took 80 to 185 us of a 226 to 303 us start-up (Start-up far longer than the first-order estimate). xo_alc holds the amplitude near 0.4 mA instead, below that compression, and the boost then goes up for the slow corners (82 fingers in xo_bias, 493 uA at typical).
+
+### First regulator
+
+The first xo_alc compared v(xin) - 0.16 v(xout) with the threshold step between a standard and a low-threshold nfet, and above it shunted amp_src to ground through a diode-loaded filter. It met every row (start-up 93.5 to 112.4 us, spread 1.202, CI run of commit a0d18b2), but the fourth review round showed three faults in it. The level rested on the step between two flavours, whose global thresholds move independently (R37): the low-threshold nfet alone at plus and minus 3 sigma moved the level to 0.339 and 0.513 mA at typical. The filter's diode put 300 to 840 kohm in series with its 200 kohm, so the pole sat at 1.5 to 3.4 us (R38). The shunt burned 138 of the amplifier's 160 uA, so steady power was 305 uW (R39). It was rebuilt to the plan's rules.
 
 ### How the level is set
 
-The regulator compares v(xin) - 0.16 v(xout), taken through MIM couplings, with the threshold-voltage step between the standard and the low-threshold nfet of its input pair. Above it, the pair's averaged current exceeds a set current (0.2 of its tail), charges a 2.9 pF filter and, through 200 kohm, a 1 : 1900 mirror that takes current from amp_src, the node that feeds the amplifier's pair. The arm current is about j w ((C1 + C0) v(xin) - C0 v(xout)), and 0.16 is C0's share of C1 + C0 with the pair's gate-drain capacitance beside C0, so the sensed voltage is the arm current over j w (C1 + C0) whatever the ratio of xout to xin.
+The arm current is sensed through Cc (0.40 pF) from xin and 0.16 Cc from xout into two matched 4.9 kohm poly resistors (w Cc Rs = 0.30), the inputs of a degenerated pair. The xout branch takes C0's share of the arm current out of the sense, as in the first regulator, so the sense follows the arm current whatever the pair's gain. Each resistor has 1.1 pF across it (w Cs Rs = 0.8, below). The pair runs at 4.5 uA a side in weak inversion, so its 1/gm is a ratio of the reference's resistor, into 150 kohm loads, and reaches 158 to 197 mV of swing at the comparison pair at the threshold (alc_threshold). The comparison pair (one flavour, 4 um2 a device) sees the swing through 0.3 pF couplings, its gates biased from d2 and from cmb, 235 mV lower at typical. That threshold is a PTAT copy and the VGS of a weak-inversion diode over a poly resistor, both dropped across one poly resistor, so it is made of ratios. Above the threshold the comparison current, mirrored 16 times, beats a fixed 2.35 uA offset taken from the filter node. The node's 1.0 pF and 350 kohm set the filter (0.32 to 0.56 us, alc_filter). The filter node drives one side of an nfet pair whose tail is the reference's copy and whose other side feeds xo_bias's amplifier diode, so above the level the copy is steered away and the amplifier's own current falls. Nothing is shunted. The floor is 2.5 fingers on the reference's diode pb, which the control never touches, so the threshold does not move with the control (amp_rn, dth_move_pct under 1e-8%).
 
-The plan asked for the arm current sensed through a MIM coupling capacitor into a poly resistor, whose voltage is compared with a temperature-flat threshold, so that the level cancels the MIM corner and follows 1/R. The cell as built has w Cc Rs = 3.5 at 24 MHz, so 0.96 of v(xin) reaches the pair and only 8% of the sense follows the resistor. It is closer to a detector of xin's voltage against a threshold step, and the level follows (C1 + C0) upward with the MIM and the threshold step across process, and falls with temperature. We read the pair's share of its tail at the set current, a few UT that shrink the swing needed as temperature rises, as the likely cause of the fall, but no run separates it. How far that moves the level over the corners and the crossings is in the tables below. A sense with w Cc Rs well under 1 would give the current sense of the plan, but the sensed voltage then falls by the same factor and the pair needs a threshold of a few tens of millivolts, which the built-in step does not give. That cell was not drawn.
+Under each flavour's global threshold at plus and minus 3 sigma, the threshold in arm current moves by 1.40% at most (alc_threshold_global at typical, limit 5%, CI run of commit 7673c3b).
 
-### Level, boost and start-up over the corners
+### Sense made partly capacitive
 
-The figures below are from the CI run of commit a0d18b2: amp_loop for the level, the overshoot and the settling, amp_rn for Rn at boost and the model bench for the start-up.
+With Rs alone the level followed 1/R of the poly and the MIM share of the load against the crystal's fixed C0: 0.85 to 0.88 of typical at the slow corners and 1.23 to 1.25 at the fast ones (amp_loop, signoff sim on commit fc4502e). The start-up then reached 125.7 us at fast_hot against 91.3 us at typical (startup bench, same commit), a spread of 1.38, with compression_us at 28 us, because the pair compresses more on the way to a higher level. A capacitor across each sense resistor with w Cs Rs = 0.8 takes part of the sense from a ratio of MIM capacitors instead, and the level moved to 0.96 to 1.12 of typical in a first run. The sense falls by 0.78 at typical, so the gain was raised (loads 110 to 150 kohm, degeneration 2.6 to 1.3 kohm), since with the lower swing the comparison's knee softened and the amplifier current fell 4.1% at 0.7 of the level at slow_hot. With both changes the start-up is 88.5, 105.5 and 109.8 us at typical, slow_hot and fast_hot (spread 1.240), and the level 0.380 to 0.421 mA over the five corners (signoff sim on commit 1849e19).
 
-| Corner | Level (mA) | Over typical | Boost held (mA) | Overshoot (%) | settle_us | Rn at boost (ohm) | Start-up (us) | compression_us | Speedup |
-|---|---|---|---|---|---|---|---|---|---|
-| typical | 0.430 | 1.00 | 0.471 | 10.8 | 173.7 | 871.7 | 93.5 | 4.9 | 3.73 |
-| slow_cold | 0.418 | 0.97 | 0.451 | 9.6 | 170.2 | 860.9 | 105.5 | 3.0 | 3.38 |
-| slow_hot | 0.379 | 0.88 | 0.434 | 15.9 | 188.1 | 839.6 | 103.9 | 3.7 | 3.41 |
-| fast_cold | 0.453 | 1.05 | 0.490 | 9.5 | 169.7 | 806.2 | 93.5 | 9.8 | 4.17 |
-| fast_hot | 0.437 | 1.02 | 0.494 | 13.3 | 171.8 | 733.3 | 112.4 | 19.9 | 3.80 |
+### Loop, droop and a limit cycle
 
-The start-up spread is 1.000 to 1.202 of typical (goals 0.75 and 1.25), against 0.96 to 1.28 before the regulator, and compression_us is at most 19.9 us (budget 25 us), against 80 to 185 us.
+The loop is proportional. The settled level sits well above the amplitude at which the control first moves, because the comparison's average current rises only gently with amplitude near the level and the steering needs about 7 nUT of filter voltage to take the boost current down by 96%. The plan asks for 5%. Three settings were run:
 
-Rn at boost at slow_cold and slow_hot is 0.988 and 0.963 of typical with 82 fingers, within the 5% that the plan asks. fast_hot stays at its own Rn peak (733 ohm), which no boost level moves, and it sets the spread. The architecture's budgets of 110 us and a spread of 1.20 are missed there by 2.2% (112.4 us) and 0.2% (1.202), while the locked goals (1.25 and 0.75) and the speedup stretch (3) are met. The set level at typical (0.43 mA) lies in the 0.3 to 0.45 mA that the model chose.
+| Setting | Droop | Loop |
+|---|---|---|
+| Reference 20 nUT over the filter's base, no offset | the amplifier current fell from 126 to 17 uA between 0.45 and 0.50 mA in a static sweep at typical, about 11% | stable |
+| Offset current, 1.6 V across Rf | alc_threshold's 2% point 7.8% under the steady level at typical | limit cycle at slow_hot, the amplifier current swinging 17 to 28 uA at 118 kHz with the amplitude within 0.2% |
+| Offset current, 3.3 V across Rf | not measured | the same limit cycle at slow_hot |
+| Offset current, 0.82 V across Rf (built) | 21 to 38% in amp_loop (its growth with boost), 13 to 20% against alc_threshold at steady bias | stable at every corner, loop_overshoot_pct 0.2% |
 
-At tt the level holds within 7.4% over supply and temperature: 0.435 mA at 1.62 V and -40 C, 0.430 at typical and 0.405 at 1.98 V and 125 C (make crossings, doc/crossings.md). Over the crossings of process and passives it runs from 0.354 mA (ss, 125 C, passives low) to 0.486 mA (ff, -40 C, passives high). The level rises with the MIM corner, as a detector of xin's voltage does, and falls with temperature. The plan's figure of 0.82 to 0.9 of typical at the slow corners and 1.1 to 1.2 at the fast ones, from a level that follows 1/R, is met only in part (0.88 at slow_hot, 0.97 at slow_cold, 1.05 and 1.02 at the fast corners), and signoff/pending lists the current sense as not built.
+The limit cycle comes from a pole the plan's loop analysis leaves out: when the pair's current changes, xin's mean follows through Rf on 12 pF (about 3.6 us), and the pair's gain with it. A steeper regulator puts its crossover where that pole and the filter together give 180 degrees. Integral action with its zero below that pole would remove the droop, but it is not built, and signoff/pending lists regulator_droop with these figures. The ready flag, when built, compares against the same amplified sense, so the droop bears on where it is placed.
 
-At ss the level moves with temperature by 10.3% of the lower figure: 0.418 mA at slow_cold against 0.379 mA at slow_hot (passives high, CI), and 0.390 against 0.354 mA with the passives low (crossings). That is at the edge of the plan's 10% over supply and temperature at one process corner, read as highest over lowest, and inside it read as a band around the middle. At ff it moves 3.6 to 4.5%, and at tt 7.4%.
+Below 0.7 of the level the regulator leaves the amplifier alone. amp_loop reads the fall of the amplifier's current where the start-up first reaches 0.7 of the level against its value early in the growth (knee_fall_pct). At every corner it is zero or negative: the current rises by up to 2.4% (slow_cold) because amp_src falls with amplitude and the mirror's output resistance gives more current, which the regulator does not cause.
 
-The frequency bench's search, which drives the arm with a fixed amplitude and steps it until Rn meets Rm, ends near 0.50 mA at ss and ff at 1.62 V and -40 C (CI run of commit a0d18b2, slow_hot and fast_hot runs), where amp_loop settles at 0.418 mA at ss (slow_cold). At tt the two agree within 1%. We have not found the cause; the driven runs step every 4 us, which may be short of the regulator's settling through amp_src's 80 pF at that corner. frequency_shift is read from the free-running run that follows the search, where the regulator acts on the amplitude.
+### Regulator floor
 
-Below 0.7 of the level the regulator leaves the amplifier alone. amp_loop reads the regulator's ground current where the start-up first passes 0.7 of the level, against its rest value, and the gain is 0.18 to 0.34% of the amplifier's current over the corners (project's row regulator_quiet_below_knee, at most 2%). It counts the detector's own current as well, so the shunt takes less.
+The floor must sit under 0.6 of the smallest regulated pair current, so that the regulated point never lands on it, and its small-signal Rn must stay above Rm, so that a detector fault only slows the oscillator. Three floors were run:
+
+| Floor on pb | Rn at the floor, slow_hot | Pair over floor, typical |
+|---|---|---|
+| 2 fingers | 40.2 ohm | 2.03 |
+| 2.5 fingers (built) | 49.0 ohm | 1.74 |
+| 3 fingers | 61.3 ohm | 1.38 |
+
+(amp_rn and amp_loop with signoff sim, 2 fingers on commit 3b2eb55, 2.5 on fc4502e, 3 in a scratch copy of fc4502e.) At the level the pair's large-signal Gm is only 0.6 to 0.7 of its small-signal gm at the slow corners, less compressed than the plan assumed, so no floor meets both rows there. The built floor meets the ratio everywhere and misses Rm at slow_hot and slow_cold, where a regulator stuck at its limit still leaves about 50 ohm, so the oscillator would not start. signoff/pending lists regulator_floor_rn.
 
 ### Rn grid hold
 
-The model's grid holds each amplitude for five filter time constants before its window (R33). With 1.5 us as the constant, the Rn run took 154 s of CPU at each corner, in the model bench and again in each system bench. xo_alc's filter is 0.58 us on its capacitor with about 0.3 us more at the shunt gate, so 1 us bounds it. With 1 us the Rn run takes 83 s, and the model's start-up at typical moved from 93.464 to 93.482 us and its steady amplitude from 0.4375 to 0.4376 mA (`signoff sim signoff/naichirp.toml model --corner typical`, both holds). The system bench now runs only the ring sweep and the driver, the model's inputs up to the chirp's end, which model_agreement compares.
+The model's grid holds each amplitude for five of alc_filter's measured time constants, run at the same corner, and at least 3 us. With the time constant alone (about 2 us of hold at typical) the grid point at 0.398 mA read 51.6 ohm at boost against 34.2 ohm with 5 us, because the loop settles more slowly than its filter, through xin's mean, about 1 to 1.5 us at typical (startup bench at typical, commit 3b2eb55). The grid also takes forty points a decade from 0.25 to 0.63 mA, because the knee is only a few percent wide. The frequency bench settles each later step for the same hold.
 
-### Boost time, restart and cycles setting with the regulator
+### Boost release in amp_loop
 
-With boost held, the slowest corner reaches 90% at 112.4 us (fast_hot). The boost time is now 160 us (BOOST_TIME in model/startup.py), the release that amp_loop runs at every corner, where each has settled at its level before it. That leaves 42% over the slowest corner for the host's timer, more than the 10% of the old rule, and the start-up with boost released at 160 us equals the one with boost held at every corner. amp_loop shows what the release does on transistors: the amplitude moves from its boost level (0.434 to 0.494 mA) to its steady one and stays within 5% of it from 170 to 188 us on (settle_us), 10 to 28 us after the release.
+amp_loop releases boost at 190 us and ends at 290 us. With the release at 160 us, fast_hot reached its level only near 145 us and the window before the release still moved by 1.3%, so the locked amplitude_stability row got no figure there.
 
-The restart case (bench/model.py --restart on the same run's block figures, as `make restart` does) starts the chirp with the crystal still ringing at 2 uA at 16 phases:
+### Level over supply and temperature
 
-| Corner | From rest (us) | Restart, best phase (us) | Restart, worst phase (us) | Injected at worst phase (uA) |
-|---|---|---|---|---|
-| typical | 93.5 | 91.4 | 95.7 | 22.2 |
-| slow_cold | 105.5 | 102.8 | 108.4 | 16.1 |
-| slow_hot | 103.9 | 101.3 | 106.7 | 17.4 |
-| fast_cold | 93.5 | 91.9 | 95.2 | 33.2 |
-| fast_hot | 112.4 | 110.4 | 114.4 | 29.1 |
-
-The worst phase adds 1.7 to 2.9 us, and the worst restart (fast_hot, 114.4 us) stays well inside the boost time.
-
-The cycles sweep at typical (doc/cycles.md, bench/model.py --cycles on the same run's block figures) gives the shortest start-up at cycles = 1 (N = 4, 93.5 us), with N = 6 (94.4 us) and N = 2 (96.1 us) close behind, so the recommended setting stays.
+The frequency bench finds the steady level at 1.62 and 1.98 V and -40 and 125 C at tt, ss and ff. It moves by 4.1% at tt (0.387 to 0.403 mA), 3.0% at ss and 5.6% at ff, within the plan's 10% at each process (CI run of commit 7673c3b). make crossings was last run on commit fc4502e, before the sense was made partly capacitive, so doc/crossings.md describes that circuit.
 
 ### Planted faults of the regulator
 
-The first planted fault entered the threshold device xmf2 as a standard nfet. The pair then splits its tail evenly at rest, more than the set current reaches the filter, and the shunt takes the amplifier's whole current from the start (0.001 uA left in the amplifier against 559 uA in the regulator's ground at typical, in the fault run of the CI run of commit 0ec1187), so the crystal decays from its 22 uA start. amp_loop then gives no figure at any corner, as R32 asks of it, but signoff counts a fault as caught only when a row goes from pass to fail with a value, so the case stays in naichirp.toml as a listed miss (signoff/pending). The second, the xout divider's two capacitors swapped, leaves a regulator that settles, at 0.262 mA at typical and 0.232 to 0.272 mA over the five corners, and steady_amplitude_low catches it (CI run of commit a0d18b2, faults check).
-
-amp_loop now prints steady_ma, the median cycle amplitude over the run's last 20 us, whether or not the level was reached, and leaves out overshoot_pct, settle_us, boost_ma and knee_shunt_pct (saying so on stderr) when the amplitude still moves by more than 1% over the 20 us before the boost release or at the end. Under the threshold-flavour fault the crystal rings down from 22 uA with a time constant near 2Lm/Rm, and amp_loop prints 0.0087 to 0.0107 mA over the five corners, which steady_amplitude_low catches (faults check of the CI run of commit 0602568, with the run ending at 260 us). The level window was 10 us before. Over 20 us the clean runs at the five corners still count as settled (their cycles spread by 0.15 to 0.25%), and every figure agrees with the 10 us window to the printed digits.
-
-### First cut sensed xin alone
-
-The first cut's pair compared v(xin) alone with the threshold. v(xout)/v(xin) is the pair's gain, which moves with its gm, so the level moved with the bias: in scratch runs at typical the amplitude with boost high overshot to about 0.66 mA before the filter caught it, and fell at the boost release. The 0.16 of xout through a MIM divider (0.08 to 0.42 pF) takes C0's share of the arm current out of the sense, and with it most of the dependence on gm. Those scratch runs were not kept.
+The regulator's faults are aimed at the short benches. In the faults check of the CI run of commit 7673c3b, the steering pair's gates swapped leaves the amplifier on its floor at rest, and negative_resistance catches it (50.6 to 98.3 ohm). The filter capacitor drawn 60 um square moves the pole out about sixfold, and alc_filter_tau catches it (2.04 to 3.43 us). The sense's second coupling taken from xin instead of xout raises the threshold to 0.547 to 0.625 mA, and regulator_threshold_level catches it. The threshold's VGS follower entered as a low-threshold nfet raises the threshold by 17% but stays inside that row's band, so it is a listed miss. The band, 0.27 to 0.5 mA of arm current, follows from the steady rows and the loop's droop. The first regulator's two faults ran amp_loop at five corners each, about 20 CPU minutes of CI.
 
 ### Frequency bench search under the regulator
 
