@@ -52,7 +52,7 @@ Every figure below comes from the CI run of commit 7673c3b (`.ci/run` on a clean
 | chirp_step (project's own) | at most 3% | 2.08 | **3.16 (slow_hot), missed** | extracted core |
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | | 1.58 ns, 0.092 ns, 0 | stock OpenROAD flow, slow and fast Liberty, 5% derate |
 
-The whole start-up on transistors (`make transistor_startup`, outside CI) was last completed on commit fc4502e, before the sense was made partly capacitive: 94.0 us against 91.3 us in the model at typical. The rest of the figures, the operating states, the boost time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). Three rows are missed and stand in signoff/pending with three recorded attempts each (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%, the regulator's droop is 21 to 38% against 5%, and the small-signal Rn with the regulator stuck at its limit is about 51 ohm at the slow corners, under Rm. signoff/pending also lists the amplified sense, short of the plan's 7 nUT at 125 C, and the clock output and ready flag, which are not built yet. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each). Seven of the eight planted faults of naichirp.toml are caught (CI run of commit 7673c3b). They are the regulator's steering pair swapped (negative_resistance, 50.6 ohm at slow_hot), its filter capacitor too large (alc_filter_tau, 2.04 to 3.43 us), its sense coupled from xin twice (regulator_threshold_level, 0.547 to 0.625 mA), the boost fingers' switch fed from vdda (startup_budget, 142.4 us in the model), the driver's pull-up of the wrong flavour (powerdown_leakage), the ring's resistor length (chirp_bottom) and a short dwell in the state machine (logic_bench). The eighth, a threshold device of the wrong flavour, moves the threshold by 17% but stays inside its row's band, so it stands in signoff/pending as a listed miss.
+The whole start-up on transistors at typical (`make transistor_startup` on commit 7673c3b, outside CI) reaches 90% at 89.7 us, against 88.5 us in the model (1.3% apart). The rest of the figures, the operating states, the boost time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). Three rows are missed and stand in signoff/pending with three recorded attempts each (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%, the regulator's droop is 21 to 38% against 5%, and the small-signal Rn with the regulator stuck at its limit is about 51 ohm at the slow corners, under Rm. signoff/pending also lists the amplified sense, short of the plan's 7 nUT at 125 C, and the clock output and ready flag, which are not built yet. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each). Seven of the eight planted faults of naichirp.toml are caught (CI run of commit 7673c3b). They are the regulator's steering pair swapped (negative_resistance, 50.6 ohm at slow_hot), its filter capacitor too large (alc_filter_tau, 2.04 to 3.43 us), its sense coupled from xin twice (regulator_threshold_level, 0.547 to 0.625 mA), the boost fingers' switch fed from vdda (startup_budget, 142.4 us in the model), the driver's pull-up of the wrong flavour (powerdown_leakage), the ring's resistor length (chirp_bottom) and a short dwell in the state machine (logic_bench). The eighth, a threshold device of the wrong flavour, moves the threshold by 17% but stays inside its row's band, so it stands in signoff/pending as a listed miss.
 
 ![Start-up with and without injection](doc/startup_corners.png)
 

@@ -169,7 +169,7 @@ The start-up spread (0.933 to 1.240 of typical, goals 0.75 and 1.25), the speedu
 
 The plot shows the whole circuit on transistors at typical with cycles = 1 (extracted core, schematic amplifier, reference and regulator, state machine in Icarus), from the typical system run of the CI run of commit a0d18b2. The chirp crosses the crystal near code 22 and leaves 22.5 uA when done rises. The short dips in the code come at carries (31 to 32, for example), where the lower bits fall just before the next bit rises. `make run` runs the same simulation and draws build/run/system_typical.png.
 
-The whole start-up on transistors at typical, from power-up to 160 us with boost held, reaches 90% 95.5 us after rst_n rises, against 93.5 us in the model (`make transistor_startup`, outside CI, on the circuit of commit a0d18b2). The plot below compares the two curves (bench/plot_startup.py).
+The whole start-up on transistors at typical, from power-up to 160 us with boost held, reaches 90% 89.7 us after rst_n rises, against 88.5 us in the model (`make transistor_startup`, outside CI, on the circuit of commit 7673c3b). The plot below compares the two curves (bench/plot_startup.py).
 
 ![Whole start-up, transistors against the model](startup_transistors.png)
 

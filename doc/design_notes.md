@@ -338,6 +338,10 @@ The model's grid holds each amplitude for five of alc_filter's measured time con
 
 amp_loop releases boost at 190 us and ends at 290 us. With the release at 160 us, fast_hot reached its level only near 145 us and the window before the release still moved by 1.3%, so the locked amplitude_stability row got no figure there.
 
+### Whole start-up on transistors
+
+make transistor_startup on commit 7673c3b reaches 90% at 89.7 us at typical, against 88.5 us in the model, 1.3% apart (the plan asks for 10%). On commit fc4502e, before the sense was made partly capacitive, it gave 94.0 against 91.3 us.
+
 ### Level over supply and temperature
 
 The frequency bench finds the steady level at 1.62 and 1.98 V and -40 and 125 C at tt, ss and ff. It moves by 4.1% at tt (0.387 to 0.403 mA), 3.0% at ss and 5.6% at ff, within the plan's 10% at each process (CI run of commit 7673c3b). make crossings was last run on commit fc4502e, before the sense was made partly capacitive, so doc/crossings.md describes that circuit.
