@@ -2,7 +2,6 @@
 """Regulator threshold from the ramped arm current of alc_threshold.sp, nominal or with global threshold shifts."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.spice import BenchError, corner, deck_head, ngspice, print_figures, read_numbers, read_wrdata  # noqa: E402
+from model.spice import (BenchError, bench_deck, corner, deck_head, ngspice, print_figures, read_numbers,  # noqa: E402
+                         read_wrdata, running_integral)
 
 DECK = ROOT / "bench" / "alc_threshold.sp"
 RECORD = "alc_threshold.txt"
@@ -30,16 +30,7 @@ SIGMAS = 3
 # A shifted run counts only if a lone diode of the flavour moves by at least this share of the shift
 PROBE_SHARE = 0.5
 
-INCLUDE = re.compile(r"(?im)^\.include\s.*$\n?")
-END = re.compile(r"(?im)^\.end\s*$")
-
-
 # measurement
-
-def running_integral(time, value):
-    """Trapezoid integral of value from the first sample to each sample."""
-    return np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))))
-
 
 def integral_at(time, value, points):
     """Integral of the linearly interpolated value from the first sample to each point."""
@@ -127,12 +118,6 @@ def cases():
     return found
 
 
-def body():
-    """The deck without its title, includes and end line."""
-    text = DECK.read_text().split("\n", 1)[1]
-    return END.sub("", INCLUDE.sub("", text))
-
-
 def probe_deck(run, parameter):
     """A diode of each flavour at 1 uA, whose gate voltage follows the flavour's threshold."""
     lines = [deck_head("global threshold probe", run["vdd"], run["temp"], options="", crystal=False), parameter,
@@ -157,7 +142,7 @@ def run_case(run, folder, name, parameter):
     where = folder / name
     where.mkdir(parents=True, exist_ok=True)
     text = "\n".join([deck_head(f"regulator threshold, {name}", run["vdd"], run["temp"], options="", crystal=False),
-                      parameter, body()])
+                      parameter, bench_deck(DECK)[1]])
     ngspice(text, "alc_threshold", where, run["temp"], outputs=(RECORD,))
     figures = threshold(*read_record(where / RECORD))
     log = ngspice(probe_deck(run, parameter), "probe", where, run["temp"])

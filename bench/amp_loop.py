@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.spice import BenchError, crossings, print_figures, read_numbers, read_wrdata  # noqa: E402
+from model.spice import BenchError, crossings, print_figures, read_numbers, read_wrdata, running_integral  # noqa: E402
 
 # The level is the median cycle amplitude over the LEVEL_WINDOW that ends at the boost release
 # (boost_ma) or at the end of the run (steady_ma). A level counts only if every cycle in its
@@ -48,11 +48,6 @@ def cycle_amplitudes(time, current):
         ends.append(end_time)
         amplitudes.append((piece.max() - piece.min()) / 2)
     return np.array(ends), np.array(amplitudes)
-
-
-def running_integral(time, value):
-    """Trapezoid integral of value from the first sample to each sample."""
-    return np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))))
 
 
 def cycle_means(time, value, edges):

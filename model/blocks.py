@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.spice import (ROOT, BenchError, arm_impedance, corner, crossings, crystal_values, deck_head,
+from model.spice import (ROOT, BenchError, arm_impedance, bench_deck, corner, crossings, crystal_values, deck_head,
                          fundamental, kit_cells, ngspice, print_figures, read_numbers, read_wrdata)
 from model.startup import Amplifier
 
@@ -67,10 +67,6 @@ CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4")
 
 # regulator filter
 FILTER_DECK = ROOT / "bench" / "alc_filter.sp"
-DESIGN_INCLUDE = re.compile(r"(?im)^\.include\s.*\bdesign/.*$\n?")
-DECK_END = re.compile(r"(?im)^\.end\s*$")
-
-
 @dataclass
 class Blocks:
     """Figures of one corner, in SI units.
@@ -488,14 +484,8 @@ print all
 
 def filter_deck(vdd, temp, path=FILTER_DECK):
     """The regulator filter deck on the run's cells, its own includes of the design dropped."""
-    try:
-        title, body = Path(path).read_text().split("\n", 1)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    body = DECK_END.sub("", DESIGN_INCLUDE.sub("", body))
-    if re.search(r"(?im)^\.include\b", body):
-        raise BenchError(f"{path}: includes a file other than the design's cells")
-    return deck_head(title.lstrip("* "), vdd, temp, options="", crystal=False) + body
+    title, body = bench_deck(path)
+    return deck_head(title, vdd, temp, options="", crystal=False) + body
 
 
 # runs

@@ -207,6 +207,30 @@ def deck_head(title, vdd, temp, options="klu trtol=1 reltol=1e-4", crystal=True)
     return "\n".join(lines + [""])
 
 
+DESIGN_INCLUDE = re.compile(r"(?im)^\.include\s.*\bdesign/.*$\n?")
+DECK_END = re.compile(r"(?im)^\.end\s*$")
+
+
+def bench_deck(path):
+    """Title and body of a bench deck, without its includes of design/ and its .end line.
+
+    A command bench runs such a deck on the run's own header and cells. Any other include
+    fails, because the run would not supply it."""
+    try:
+        title, body = Path(path).read_text().split("\n", 1)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    body = DECK_END.sub("", DESIGN_INCLUDE.sub("", body))
+    if re.search(r"(?im)^\.include\b", body):
+        raise BenchError(f"{path}: includes a file other than the design's cells")
+    return title.lstrip("* "), body
+
+
+def running_integral(time, value):
+    """Trapezoid integral of value from the first sample to each sample."""
+    return np.concatenate(([0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))))
+
+
 def node_conditions(state):
     """.ic lines for every circuit node at the last point of a state run."""
     lines = []

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from bench.alc_threshold import (body, cases, check_probe, integral_at, main, ratios, read_record, threshold,
+from bench.alc_threshold import (DECK, cases, check_probe, integral_at, main, ratios, read_record, threshold,
                                  window_mean)
-from model.spice import BenchError
+from model.spice import BenchError, bench_deck
 
 FREQ = 24e6
 STEP = 1e-9
@@ -88,7 +88,7 @@ def test_probe_must_move_by_half_the_shift():
 
 
 def test_deck_body_has_no_title_includes_or_end():
-    text = body()
+    text = bench_deck(DECK)[1]
     assert ".include" not in text
     assert not any(line.strip().lower() == ".end" for line in text.splitlines())
     assert "barm xout xin" in text
