@@ -6,7 +6,7 @@ FSM_VVP := $(BUILD)/rtl/chirp_fsm.vvp
 PYTHON_EXE ?= /opt/eda/bin/python3
 comma := ,
 
-.PHONY: all deps rtl layout merged layout_png crossings run test startup_runs cycles restart model_plots transistor_startup spec_table clean
+.PHONY: all deps rtl layout merged layout_png crossings startup_crossings run test startup_runs cycles restart model_plots transistor_startup spec_table clean
 
 all: rtl
 
@@ -42,6 +42,15 @@ crossings: merged
 	status=0; signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out $(BUILD)/crossings || status=$$?; \
 	$(PYTHON) bench/crossings.py $(BUILD)/crossings doc/crossings.md; exit $$status
+
+# the startup bench at the supply and temperature crossings of tt, ss and ff, each held within
+# 0.75 to 1.25 of typical, written to doc/startup_crossings.md. Each run takes two cores.
+startup_crossings: deps rtl merged
+	status=0; signoff run signoff/startup_crossings.toml -j $$(( ($(JOBS) + 1) / 2 )) || status=$$?; \
+	{ echo "# Start-up at the crossings"; echo; \
+	  echo "Copied by make startup_crossings from the spec/table.md that signoff wrote in its last run of signoff/startup_crossings.toml."; \
+	  echo "The Status column is signoff's own wording."; echo; \
+	  cat $(BUILD)/signoff/startup_crossings/spec/table.md; } > doc/startup_crossings.md; exit $$status
 
 $(FSM_VVP): rtl/chirp_fsm.sv
 	mkdir -p $(dir $@)
