@@ -48,9 +48,20 @@ crossings: merged
 startup_crossings: deps rtl merged
 	status=0; signoff run signoff/startup_crossings.toml -j $$(( ($(JOBS) + 1) / 2 )) || status=$$?; \
 	{ echo "# Start-up at the crossings"; echo; \
-	  echo "Copied by make startup_crossings from the spec/table.md that signoff wrote in its last run of signoff/startup_crossings.toml."; \
-	  echo "The Status column is signoff's own wording."; echo; \
-	  cat $(BUILD)/signoff/startup_crossings/spec/table.md; } > doc/startup_crossings.md; exit $$status
+	  echo "Copied by make startup_crossings from the spec/table.md that signoff wrote in its last run of signoff/startup_crossings.toml,"; \
+	  echo "on commit $$(git describe --always --dirty). The Status column is signoff's own wording."; echo; \
+	  cat $(BUILD)/signoff/startup_crossings/spec/table.md; echo; \
+	  echo "Each crossing over typical, from the goals of the same run:"; echo; \
+	  echo "| Goal | Figure | Status |"; echo "|---|---|---|"; \
+	  $(PYTHON) -c "$$GOAL_ROWS" $(BUILD)/signoff/startup_crossings/report.json; } > doc/startup_crossings.md; exit $$status
+
+# signoff's goal items as table rows, in its own wording
+export GOAL_ROWS
+define GOAL_ROWS
+import json, sys
+for item in json.load(open(sys.argv[1]))["checks"]["goals"]["items"]:
+    print(f"| {item['name']} | {item['text']} | {item['status']} |")
+endef
 
 $(FSM_VVP): rtl/chirp_fsm.sv
 	mkdir -p $(dir $@)
