@@ -14,10 +14,10 @@ vamp_s vamp_s 0 0
 vamp_b vamp_b 0 0
 
 xbias_s vdda 0 en boost_s src_s alc_bias_s amp_ctl_s xo_bias
-xamp_s vdda vamp_s src_s xin_s xout_s en hold xo_amp
+xamp_s vdda vamp_s src_s xin_s xout_s en hold boost_s xo_amp
 xalc_s vdda 0 en hold xin_s xout_s alc_bias_s amp_ctl_s xo_alc
 xbias_b vdda 0 en boost_b src_b alc_bias_b amp_ctl_b xo_bias
-xamp_b vdda vamp_b src_b xin_b xout_b en hold xo_amp
+xamp_b vdda vamp_b src_b xin_b xout_b en hold boost_b xo_amp
 xalc_b vdda 0 en hold xin_b xout_b alc_bias_b amp_ctl_b xo_alc
 
 * The filter node is held near the regulated point, 1.4 nUT over vref (about a fifth of the copy

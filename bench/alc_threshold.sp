@@ -11,7 +11,7 @@ rhold low hold 1k
 rboost low boost 1k
 
 xbias vdda 0 en boost amp_src alc_bias amp_ctl xo_bias
-xamp vdda vss_amp amp_src xin xout en hold xo_amp
+xamp vdda vss_amp amp_src xin xout en hold boost xo_amp
 xalc vdda 0 en hold xin xout alc_bias amp_ctl xo_alc
 c0 xin xout 2p
 

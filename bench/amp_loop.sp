@@ -20,7 +20,7 @@ ren vdda en 1k
 rhold hold 0 1k
 
 xbias vdda vss en boost amp_src alc_bias amp_ctl xo_bias
-xamp vdda vss_amp amp_src xin xout en hold xo_amp
+xamp vdda vss_amp amp_src xin xout en hold boost xo_amp
 xalc vdda vss en hold xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 

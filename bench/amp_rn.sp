@@ -30,25 +30,25 @@ rboost_lim low_drv boost_lim 1k
 
 * steady bias
 xbias_s vdda_s vss_bias_s en boost_s src_s alc_bias_s amp_ctl_s xo_bias
-xamp_s vdda_s vss_amp_s src_s xin_s xout_s en hold xo_amp
+xamp_s vdda_s vss_amp_s src_s xin_s xout_s en hold boost_s xo_amp
 xalc_s vdda_s vss_alc_s en hold xin_s xout_s alc_bias_s amp_ctl_s xo_alc
 c0_s xin_s xout_s 2p
 
 * boost bias
 xbias_b vdda_b vss_bias_b en boost_b src_b alc_bias_b amp_ctl_b xo_bias
-xamp_b vdda_b vss_amp_b src_b xin_b xout_b en hold xo_amp
+xamp_b vdda_b vss_amp_b src_b xin_b xout_b en hold boost_b xo_amp
 xalc_b vdda_b vss_alc_b en hold xin_b xout_b alc_bias_b amp_ctl_b xo_alc
 c0_b xin_b xout_b 2p
 
 * Boost bias with the amplifier current 20% lower and 20% higher. The ideal sources are
 * set from the boost current once the operating point is known.
 xbias_lo vdda_lo 0 en boost_b src_lo alc_bias_lo amp_ctl_lo xo_bias
-xamp_lo vdda_lo vss_amp_lo src_lo xin_lo xout_lo en hold xo_amp
+xamp_lo vdda_lo vss_amp_lo src_lo xin_lo xout_lo en hold boost_b xo_amp
 xalc_lo vdda_lo 0 en hold xin_lo xout_lo alc_bias_lo amp_ctl_lo xo_alc
 c0_lo xin_lo xout_lo 2p
 itrim_lo src_lo 0 dc 0
 xbias_hi vdda_hi 0 en boost_b src_hi alc_bias_hi amp_ctl_hi xo_bias
-xamp_hi vdda_hi vss_amp_hi src_hi xin_hi xout_hi en hold xo_amp
+xamp_hi vdda_hi vss_amp_hi src_hi xin_hi xout_hi en hold boost_b xo_amp
 xalc_hi vdda_hi 0 en hold xin_hi xout_hi alc_bias_hi amp_ctl_hi xo_alc
 c0_hi xin_hi xout_hi 2p
 itrim_hi vdda_hi src_hi dc 0
@@ -56,7 +56,7 @@ itrim_hi vdda_hi src_hi dc 0
 * Steady bias with the regulator at its limit. The filter node is tied to the supply, far above
 * vref, so the steering pair takes the whole copy and the amplifier keeps only its floor.
 xbias_lim vdda_lim 0 en boost_lim src_lim alc_bias_lim amp_ctl_lim xo_bias
-xamp_lim vdda_lim vss_amp_lim src_lim xin_lim xout_lim en hold xo_amp
+xamp_lim vdda_lim vss_amp_lim src_lim xin_lim xout_lim en hold boost_lim xo_amp
 xalc_lim vdda_lim 0 en hold xin_lim xout_lim alc_bias_lim amp_ctl_lim xo_alc
 c0_lim xin_lim xout_lim 2p
 vfilt_lim xalc_lim.filt 0 {vdd}

@@ -15,10 +15,10 @@ rboost_s low_drv boost_s 1k
 rboost_b en_drv boost_b 1k
 
 xbias_s vdda vss en boost_s src_s alc_bias_s amp_ctl_s xo_bias
-xamp_s vdda vss src_s xin_s xout_s en hold xo_amp
+xamp_s vdda vss src_s xin_s xout_s en hold boost_s xo_amp
 xalc_s vdda vss en hold xin_s xout_s alc_bias_s amp_ctl_s xo_alc
 xbias_b vdda vss en boost_b src_b alc_bias_b amp_ctl_b xo_bias
-xamp_b vdda vss src_b xin_b xout_b en hold xo_amp
+xamp_b vdda vss src_b xin_b xout_b en hold boost_b xo_amp
 xalc_b vdda vss en hold xin_b xout_b alc_bias_b amp_ctl_b xo_alc
 
 inb_s 0 xbias_s.nb dc 0 ac 1

@@ -19,7 +19,7 @@ rhold hold_drv hold 1k
 
 * the regulator loads alc_bias and amp_src as in the whole circuit, on its own ground
 xbias vdda vss_bias en boost src alc_bias amp_ctl xo_bias
-xamp vdda vss_amp src xin xout en hold xo_amp
+xamp vdda vss_amp src xin xout en hold boost xo_amp
 xalc vdda vss_alc en hold xin xout alc_bias amp_ctl xo_alc
 xxtal xin xout crystal
 

@@ -38,7 +38,7 @@ xdrv vddc 0 enable clk xout inj_driver
 * held while the driver runs
 ramp_on vdda amp_on 1k
 xbias vdda 0 amp_on amp_on amp_src alc_bias amp_ctl xo_bias
-xamp vdda 0 amp_src xin xout amp_on enable xo_amp
+xamp vdda 0 amp_src xin xout amp_on enable amp_on xo_amp
 xalc vdda 0 amp_on enable xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 cw_clk clk 0 5f

@@ -116,7 +116,7 @@ def amplifier(suffix):
     """One steady-bias amplifier with its reference and regulator, control pins through 1 kohm."""
     return f"""
 xbias{suffix} vdda vss en{suffix} boost{suffix} src{suffix} alc_bias{suffix} amp_ctl{suffix} xo_bias
-xamp{suffix} vdda vss src{suffix} xin{suffix} xout{suffix} en{suffix} hold{suffix} xo_amp
+xamp{suffix} vdda vss src{suffix} xin{suffix} xout{suffix} en{suffix} hold{suffix} boost{suffix} xo_amp
 xalc{suffix} vdda vss en{suffix} hold{suffix} xin{suffix} xout{suffix} alc_bias{suffix} amp_ctl{suffix} xo_alc
 ren{suffix} vdda en{suffix} 1k
 rboost{suffix} vss boost{suffix} 1k

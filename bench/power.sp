@@ -30,7 +30,7 @@ vamp vdda vdda_amp 0
 valc vdda vdda_alc 0
 xbias vdda_bias 0 en low amp_src alc_bias amp_ctl xo_bias
 vss_amp vss_amp 0 0
-xamp vdda_amp vss_amp amp_src xin xout en low xo_amp
+xamp vdda_amp vss_amp amp_src xin xout en low low xo_amp
 xalc vdda_alc 0 en low xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 

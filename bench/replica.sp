@@ -15,7 +15,7 @@ rhold hold_drv hold 1k
 
 * amplifier with the crystal's shunt
 xbias vdda 0 en boost amp_src alc_bias amp_ctl xo_bias
-xamp vdda 0 amp_src xin xout en hold xo_amp
+xamp vdda 0 amp_src xin xout en hold boost xo_amp
 xalc vdda 0 en hold xin xout alc_bias amp_ctl xo_alc
 c0 xin xout 2p
 

@@ -15,7 +15,7 @@ xblow low_in 0 0 vdda vdda low sky130_fd_sc_hd__buf_2
 
 * powered down, crystal left at its steady current by the last wake
 xbias vdda 0 low low amp_src alc_bias amp_ctl xo_bias
-xamp vdda 0 amp_src xin xout low low xo_amp
+xamp vdda 0 amp_src xin xout low low low xo_amp
 xalc vdda 0 low low xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 

@@ -16,7 +16,7 @@ xen en rst_n vss vss vdda vdda amp_en sky130_fd_sc_hd__and2_1
 
 * sustaining amplifier
 xbias vdda vss amp_en boost amp_src alc_bias amp_ctl xo_bias
-xamp vdda vss amp_src xin xout amp_en drive_en xo_amp
+xamp vdda vss amp_src xin xout amp_en drive_en boost xo_amp
 xalc vdda vss amp_en drive_en xin xout alc_bias amp_ctl xo_alc
 
 * chirp core

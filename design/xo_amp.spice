@@ -1,12 +1,14 @@
 * xo_amp: current-reuse Pierce pair with load capacitors and switches
 
-.subckt xo_amp vdda vss amp_src xin xout en hold
+.subckt xo_amp vdda vss amp_src xin xout en hold boost
 
 * control inverters
 xinv_en_p enb en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinv_en_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinv_ho_p holdb hold vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xinv_ho_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xinv_bo_p boostb boost vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xinv_bo_n boostb boost vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate drive of the cut-off switches
 xinv_hd_p hold_drv holdb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -19,7 +21,16 @@ xinv_rd_n run_drv hold_drv vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as
 * faster than gm. L = 0.5 on the PMOS cuts its output conductance (Rn +5% over 0.35).
 * mult= gives each array the mismatch of all its fingers, not of one.
 xmn xout xin pair_foot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=40 mult=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmp xout xin pair_src pair_src sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=80 mult=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp xout xin pair_src pair_well sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=80 mult=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Pair's well on vdda at boost and on pair_src at steady bias. With its well on its source the
+* PMOS leaves saturation once the swing nears half its threshold, early at ff and 125 C. The
+* reverse bias lifts the threshold by 0.13 V at typical and more where the pair's stack is
+* lowest (ff, hot). At steady bias the tied well keeps the regulated pair current off the floor.
+* The switches are wide because the well's 0.5 pF must follow its tie at 24 MHz.
+xwell_hi pair_well boostb vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xwell_lp pair_well boost pair_src vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xwell_ln pair_well boostb pair_src vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Pair cut off while hold is high. Otherwise the driver on xout pumps amp_src's decoupling
 * through the PMOS and its well, and the NMOS sinks about 2 mA from the driver's high half-cycles.
@@ -31,9 +42,9 @@ xft pair_foot run_drv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 mult=120 
 
 * Replica of the pair, same size and current, on only while hold is high. It takes the whole
 * mirror current while the pair is cut off, so amp_src keeps its level through the hand-over.
-* Its foot switch matches the pair's.
+* Its foot switch matches the pair's, and its well sits on vdda like the pair's at boost.
 xrn rep rep rep_foot vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.35 m=40 mult=40 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrp rep rep amp_src amp_src sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=80 mult=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrp rep rep amp_src vdda sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=80 mult=80 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrft rep_foot hold_drv vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=120 mult=120 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Replica to xin through 25 kohm. A low-impedance tie would add about 200 ohm in series with
@@ -72,4 +83,7 @@ cw_hold hold_drv vss 20f
 cw_run run_drv vss 20f
 cw_fb fb vss 5f
 cw_damp damp vss 3f
+
+* pair's n-well to the substrate, about 1500 um2
+cw_well pair_well vss 150f
 .ends xo_amp

@@ -65,6 +65,10 @@ RN_STEP = 1e-9
 
 CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4")
 
+# 1e14 ohm from every node to ground, 10 fA a volt. Without it the Rn deck's operating point at
+# ss and -40 C defeats gmin and source stepping on the regulator's high-impedance nodes.
+OP_SHUNT = "rshunt=1e14"
+
 # regulator filter
 FILTER_DECK = ROOT / "bench" / "alc_filter.sp"
 @dataclass
@@ -330,7 +334,7 @@ xdrv vddc 0 enable clk xout inj_driver
 cw_clk clk 0 5f
 ramp_on vdda amp_on 1k
 xbias vdda 0 amp_on amp_on amp_src alc_bias amp_ctl xo_bias
-xamp vdda 0 amp_src xin xout amp_on enable xo_amp
+xamp vdda 0 amp_src xin xout amp_on enable amp_on xo_amp
 xalc vdda 0 amp_on enable xin xout alc_bias amp_ctl xo_alc
 xq xin xout crystal
 """
@@ -372,7 +376,7 @@ xen_{copy} en_{copy} 0 0 vddc vddc drive_en_{copy} sky130_fd_sc_hd__buf_2
 xdrv_{copy} vddc 0 drive_en_{copy} in_{copy} xout_{copy} inj_driver
 ramp_{copy} vdda amp_on_{copy} 1k
 xbias_{copy} vdda 0 amp_on_{copy} amp_on_{copy} src_{copy} alc_bias_{copy} amp_ctl_{copy} xo_bias
-xamp_{copy} vdda 0 src_{copy} xin_{copy} xout_{copy} amp_on_{copy} drive_en_{copy} xo_amp
+xamp_{copy} vdda 0 src_{copy} xin_{copy} xout_{copy} amp_on_{copy} drive_en_{copy} amp_on_{copy} xo_amp
 xalc_{copy} vdda 0 amp_on_{copy} drive_en_{copy} xin_{copy} xout_{copy} alc_bias_{copy} amp_ctl_{copy} xo_alc
 c0_{copy} xin_{copy} xout_{copy} 2p""")
         if phase is not None:
@@ -427,12 +431,12 @@ def rn_deck(vdd, temp, tau):
     stop = windows[-1][1]
     text = " ".join(f"{time:.12g} {value:.12g}" for time, value in points)
     lines = [deck_head("amplifier Rn against arm current at boost and steady bias", vdd, temp,
-                       options="klu", crystal=False),
+                       options=f"klu {OP_SHUNT}", crystal=False),
              "vdda vdda 0 {vdd}", "vss vss 0 0", f"venv envelope 0 pwl({text})"]
     for name, level in (("boost", "vdda"), ("steady", "vss")):
         lines.append(f"""
 xbias_{name} vdda vss en_{name} boost_{name} src_{name} alc_bias_{name} amp_ctl_{name} xo_bias
-xamp_{name} vdda vss src_{name} xin_{name} xout_{name} en_{name} hold_{name} xo_amp
+xamp_{name} vdda vss src_{name} xin_{name} xout_{name} en_{name} hold_{name} boost_{name} xo_amp
 xalc_{name} vdda vss en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} amp_ctl_{name} xo_alc
 ren_{name} vdda en_{name} 1k
 rboost_{name} {level} boost_{name} 1k
@@ -454,13 +458,13 @@ def noise_deck(vdd, temp):
     """Open-circuit noise across xin-xout of the amplifier at each bias level, arm removed.
 
     No KLU here: it breaks .noise."""
-    lines = [deck_head("amplifier noise across the arm terminals", vdd, temp, options="", crystal=False),
+    lines = [deck_head("amplifier noise across the arm terminals", vdd, temp, options=OP_SHUNT, crystal=False),
              "vdda vdda 0 {vdd}", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
     for name, level in (("steady", "vss_steady"), ("boost", "vdda")):
         lines.append(f"""
 vss_{name} vss_{name} 0 0
 xbias_{name} vdda vss_{name} en_{name} boost_{name} src_{name} alc_bias_{name} amp_ctl_{name} xo_bias
-xamp_{name} vdda vss_{name} src_{name} xin_{name} xout_{name} en_{name} hold_{name} xo_amp
+xamp_{name} vdda vss_{name} src_{name} xin_{name} xout_{name} en_{name} hold_{name} boost_{name} xo_amp
 xalc_{name} vdda vss_{name} en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} amp_ctl_{name} xo_alc
 ren_{name} vdda en_{name} 1k
 rboost_{name} {level} boost_{name} 1k

@@ -279,7 +279,7 @@ def test_noise_densities_refuse_a_bad_printout(old, new, message):
 ])
 def test_amplifier_decks_hold_the_regulator(monkeypatch, deck, copies):
     # xo_alc sits on xin and xout beside every amplifier, fed by xo_bias's alc_bias, steering its
-    # amp_ctl, and on the same en and hold
+    # amp_ctl, and on the same en, hold and boost
     monkeypatch.setenv("SIGNOFF_HEADER", "/h.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "/n.spice")
     lines = {line.split()[0]: line.split()[1:] for line in deck().splitlines() if line.startswith("x")}
@@ -290,7 +290,7 @@ def test_amplifier_decks_hold_the_regulator(monkeypatch, deck, copies):
         assert len(bias) == 8 and len(alc) == 9
         vdda, vss, en, hold, xin, xout, alc_bias, amp_ctl = alc[:8]
         assert (vdda, vss) == tuple(bias[:2]) == tuple(amp[:2])
-        assert (en, hold) == (amp[5], amp[6]) and en == bias[2]
+        assert (en, hold) == (amp[5], amp[6]) and en == bias[2] and amp[7] == bias[3]
         assert (xin, xout) == (amp[3], amp[4]) and amp[2] == bias[4]
         assert (alc_bias, amp_ctl) == (bias[5], bias[6]) and amp_ctl != amp[2]
 

@@ -389,3 +389,22 @@ The whole circuit gave crystal_ua 22.488 against 22.477 uA and growth_5us_pct 19
 amp_loop stops at 260 us instead of 290 us. CI's five runs cut at 250 us gave every figure within 0.15% of the whole run, and at 230 us slow_hot no longer counted as settled, so 260 us leaves 30 us of margin over the last corner to settle. en and hold are tied through 1 kohm instead of through kit buffers, as in the model's decks, because they never switch. At typical it took 110 s of CPU with the same figures to the printed digits (steady_ma 0.43019 mA, overshoot_pct 10.811, `signoff sim signoff/naichirp.toml amp_loop`).
 
 The startup bench ran three ngspice processes at a time, so that the five corners put about fifteen runs on 8 cores at the start of CI. The block runs now go one after another beside the whole circuit, which takes longer than all of them together.
+
+## Start-up spread at ff, 1.62 V and 125 C
+
+The startup bench ran only at the five sign-off corners, where ff sits at 1.98 V. At the crossings of tt, ss and ff with the ends of supply and temperature (`make startup_crossings`, on the circuit of commit b1b42d1), ff at 1.62 V and 125 C took 121.0 us, 1.367 of typical's 88.5 us, and ff at 1.8 V and 125 C 115.3 us (1.303). Every other crossing stayed within 0.93 to 1.24, fast_hot's 1.240 the closest to the limit.
+
+The cause was the pair's PMOS. With the regulator held at rest, Rn at boost at ff and 125 C is the same at 1.62 and 1.98 V: 735 ohm small-signal, 428 ohm at 0.32 mA and 334 ohm at 0.40 mA, against 873, 704 and 554 ohm at typical (a scratch copy of the Rn grid with the regulator's hold high). So the fall is the pair's own, and the supply only moves the level (0.443 mA at 1.62 V) and the injected current. A self-biased inverter's device stays saturated only while the swing is under about half its threshold, and the low-threshold PMOS has its lowest threshold at ff and 125 C, where the pair's stack (amp_src) is 0.90 V against 1.13 V at typical. The same grid with a standard-threshold PMOS kept 862 ohm small-signal and 620 ohm at 0.32 mA at fast_hot, but put amp_src at 1.48 V, which leaves the mirror no room at 1.62 V.
+
+A quarter less boost current (60 fingers instead of 82) left Rn at 0.32 mA at fast_hot where it was (430 ohm). The other attempts were read through the model, with the Rn grid and the noise run again on the changed amplifier and with the ring and driver figures of the run above:
+
+| Change | Typical (us) | ff, 1.62 V, 125 C (us) | Over typical | Why not taken |
+|---|---|---|---|---|
+| Pair's PMOS well on vdda | 90.4 | 109.3 | 1.209 | At steady bias the pair then needs only 20.2 uA at the level at fast_hot, 1.15 times the floor (amp_loop), under regulator_floor_ratio's 1.5 |
+| The same with 50% more decoupling on amp_src | 87.3 | 109.0 | 1.248 | It speeds up typical as much as the crossing |
+| The same with a standard-threshold NMOS | 89.3 | 104.7 | 1.172 | It raises the stack at slow_cold, where the grid's small-signal Rn at steady bias falls to 419 ohm |
+| Well on vdda at boost only, each bias level's well tied ideally | 90.8 | 108.7 | 1.197 | Built, with switches |
+
+The built circuit switches the PMOS well between vdda at boost and pair_src at steady bias. The reverse bias lifts its threshold by 0.13 V at typical and most where the stack is lowest, so the ff corners gain most. At steady bias nothing changes, so the regulated pair current, the floor ratio and the steady rows keep their values. Rn at boost falls by 3 to 4% at tt and ss (875 to 844 ohm at typical, amp_rn), because amp_src's decoupling is 83 ohm at 24 MHz and with the well on vdda the PMOS's body term degenerates it as well (an .ac run with the well at pair_src plus 0.575 V gave 863 ohm). That slows typical by 1.8 us, which the ratio needs anyway. The replica's well sits on vdda too, since it runs during the chirp at boost. The startup bench on the built circuit gives 90.3 us at typical and 107.9 us at ff, 1.62 V and 125 C (1.194), and the whole start-up on transistors 92.7 and 109.6 us (1.182, full_startup at both corners).
+
+With the well switched, the Rn grid's operating point at ss and -40 C converged only through ngspice's transient fallback, which the block runs refuse. The grid's steady copy alone fails the same way on the circuit before the change, so the fault was in the deck's convergence, not in the switch. The Rn and noise decks now set rshunt to 1e14 ohm (10 fA a volt), and both converge by gmin stepping.
