@@ -46,10 +46,11 @@ crossings: merged
 # the startup bench at the supply and temperature crossings of tt, ss and ff, each held within
 # 0.75 to 1.25 of typical, written to doc/startup_crossings.md. Each run takes two cores.
 startup_crossings: deps rtl merged
-	status=0; signoff run signoff/startup_crossings.toml -j $$(( ($(JOBS) + 1) / 2 )) || status=$$?; \
+	commit=$$(git describe --always --dirty); status=0; \
+	signoff run signoff/startup_crossings.toml -j $$(( ($(JOBS) + 1) / 2 )) || status=$$?; \
 	{ echo "# Start-up at the crossings"; echo; \
 	  echo "Copied by make startup_crossings from the spec/table.md that signoff wrote in its last run of signoff/startup_crossings.toml,"; \
-	  echo "on commit $$(git describe --always --dirty). The Status column is signoff's own wording."; echo; \
+	  echo "on commit $$commit. The Status column is signoff's own wording."; echo; \
 	  cat $(BUILD)/signoff/startup_crossings/spec/table.md; echo; \
 	  echo "Each crossing over typical, from the goals of the same run:"; echo; \
 	  echo "| Goal | Figure | Status |"; echo "|---|---|---|"; \
