@@ -327,3 +327,8 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - moderate
      - The datasheet tells the host to stop using clk_out before lowering en, and states the sticky ready.
      - Not covered yet.
+   * - F6
+     - Start-up at ff, 1.62 V, 125 C takes 1.37 of typical: the low-threshold PMOS leaves saturation early in the swing.
+     - moderate
+     - The pair's PMOS well sits on vdda at boost.
+     - make startup_crossings, 0.928 to 1.194 of typical.

@@ -13,7 +13,7 @@ naichirp is a 24 MHz Pierce crystal oscillator for SKY130 that starts the crysta
 | xin, xout | analog | Crystal terminals. xout is also the injection node |
 | rst_n | input | Power-on reset from the chip, active low |
 | en | input | Start-up begins on its rising edge. Low powers everything down |
-| boost | input | High raises the amplifier bias to its start-up level. Asserted with en and released 160 us later |
+| boost | input | High raises the amplifier bias to its start-up level and puts the pair's PMOS well on vdda. Asserted with en and released 160 us later |
 | cycles[2:0] | input | Divided-ring cycles per bank code, N = 2 (cycles + 1), so 2 to 16 |
 | done | output | High once the chirp has ended and the ring is off |
 
@@ -30,7 +30,7 @@ The three supplies are tied together on the chip. They are separate pins so that
 
 rst_n low with en high holds the power-down state as well. If en falls at any time, every block returns to power-down asynchronously.
 
-A wake at typical runs as follows. en and boost rise together while rst_n is already high. The reference biases the amplifier within half a microsecond, and the ring starts at once. The state machine leaves reset two divided-clock cycles later, holds code 0 (the highest frequency) for N cycles and then steps the code up to 63, so the chirp sweeps down through the crystal's resonance. After code 63 it raises done, which releases the driver, closes the feedback resistor and stops the ring. At typical with the recommended setting this happens about 13 us after en. The amplifier then grows the motional current, which stays above 90% of its steady amplitude from 88.5 us on. Near 0.39 mA the regulator takes the amplifier's current down, and the amplitude peaks about 2.5% over its steady level and settles. The host lowers boost at 160 us and the amplitude settles at the regulated 0.381 mA. Note that done only marks the end of the chirp. It does not say that the crystal has reached its amplitude.
+A wake at typical runs as follows. en and boost rise together while rst_n is already high. The reference biases the amplifier within half a microsecond, and the ring starts at once. The state machine leaves reset two divided-clock cycles later, holds code 0 (the highest frequency) for N cycles and then steps the code up to 63, so the chirp sweeps down through the crystal's resonance. After code 63 it raises done, which releases the driver, closes the feedback resistor and stops the ring. At typical with the recommended setting this happens about 13 us after en. The amplifier then grows the motional current, which stays above 90% of its steady amplitude from 90.3 us on. Near 0.39 mA the regulator takes the amplifier's current down, and the amplitude peaks about 2% over its steady level and settles. The host lowers boost at 160 us and the amplitude settles at the regulated 0.381 mA. Note that done only marks the end of the chirp. It does not say that the crystal has reached its amplitude.
 
 ### Start-up time
 
@@ -38,7 +38,7 @@ Start-up time is the time from the rising edge of en until the crystal's motiona
 
 ### Boost time
 
-boost must be released 160 us after en rises, at every corner. The IP gives the host no amplitude flag, and the host cannot tell which corner a part sits at, so one fixed time serves all of them. The slowest corner reaches 90% at 109.8 us with boost held (fast_hot, model, CI run of commit 7673c3b), so 160 us leaves 46% for the host's timer. The amplitude loop bench (amp_loop) releases boost later, at 190 us, because its own start from 22 uA without a chirp reaches the level at fast_hot only near 145 us. The start-up time with boost released at 160 us is the same as with boost held. Holding boost longer holds the amplitude about 2.4% above its steady level (0.390 against 0.381 mA at typical, amp_loop). The regulator takes the boost current down, so holding boost costs little current once the level is reached.
+boost must be released 160 us after en rises, at every corner. The IP gives the host no amplitude flag, and the host cannot tell which corner a part sits at, so one fixed time serves all of them. With boost held the slowest of the five sign-off corners reaches 90% at 107.2 us (slow_cold), and the slowest crossing of the supply and temperature ranges at 107.9 us (ff, 1.62 V, 125 C), both in the model (make startup_crossings on commit c5b3317). So 160 us leaves 48% for the host's timer. The amplitude loop bench (amp_loop) releases boost later, at 190 us, because its own start from 22 uA without a chirp reaches the level at fast_hot only near 145 us. The start-up time with boost released at 160 us is the same as with boost held. Holding boost longer holds the amplitude about 1.8% above its steady level (0.388 against 0.381 mA at typical, amp_loop). The regulator takes the boost current down, so holding boost costs little current once the level is reached.
 
 ### Start-up energy
 
@@ -54,7 +54,7 @@ The recommended setting is cycles = 1, which gives N = 4 divided-ring cycles per
 
 ![Start-up with and without injection at the five corners](startup_corners.png)
 
-The plot above shows the model's motional-current amplitude at the five corners, from the rising edge of en. The solid curves use the recommended setting and release boost at 160 us. The dashed curves start from the amplifier's own noise with no chirp and hold boost until their own 90%. The dots mark the start-up time of each curve. The chirp raises the current to 18 to 35 uA within the first 9 to 18 us. Growing from noise to the same current at the small-signal Rn at boost takes the amplifier about 270 to 320 us. `make model_plots` draws this plot and the two below from the startup bench's block runs at each corner (bench/plot_model.py).
+The plot above shows the model's motional-current amplitude at the five corners, from the rising edge of en. The solid curves use the recommended setting and release boost at 160 us. The dashed curves start from the amplifier's own noise with no chirp and hold boost until their own 90%. The dots mark the start-up time of each curve. The chirp raises the current to 18 to 36 uA within the first 9 to 18 us. Growing from noise to the same current at the small-signal Rn at boost takes the amplifier about 270 to 310 us. `make model_plots` draws this plot and the two below from the startup bench's block runs at each corner (bench/plot_model.py). The ones shown were drawn from the block runs of make startup_crossings on commit c5b3317.
 
 ## Crystal
 
@@ -69,15 +69,15 @@ The IP is characterised with the crystal below, a bench model of a 24 MHz part. 
 | Series resonance | 23.9935 MHz |
 | Load capacitance | 6 pF, on chip (two 12 pF MIM capacitors, one from each of xin and xout to vss). No external capacitors |
 | Resonance with the 6 pF load | 23.9995 MHz |
-| Drive level at steady amplitude | 4.4 uW at typical (0.381 mA), 5.3 uW at most (fast_hot, 0.421 mA) |
-| Drive level at the start-up's peak | 5.6 uW at most (fast_hot, 0.433 mA, 2.8% over its level) |
-| Drive level with boost held | 5.6 uW at most (fast_hot, 0.433 mA) |
+| Drive level at steady amplitude | 4.4 uW at typical (0.381 mA), 5.3 uW at most (fast_hot, 0.422 mA) |
+| Drive level at the start-up's peak | 5.8 uW at most (fast_hot, 0.441 mA, 4.7% over its level) |
+| Drive level with boost held | 5.8 uW at most (fast_hot, 0.440 mA) |
 
-The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 with the amplitudes of the amplitude loop bench (amp_loop) in the CI run of commit 7673c3b.
+The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 with the amplitudes of the amplitude loop bench (amp_loop, signoff sim on the circuit of commit 49f3225).
 
 ## Characteristics
 
-The start-up and amplitude regulation figures come from the CI run of commit 7673c3b (`.ci/run` on a clean clone, 2026-12-24), taken from signoff's results table and the benches' logs. The rows of the last table that the regulator does not touch are still those of the CI run of commit a0d18b2, and each row that was redone names 7673c3b. Start-up figures come from the startup bench's model at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
+The start-up figures come from `make startup_crossings` on commit c5b3317 and the amplitude regulation figures from `signoff sim` runs of the same benches that CI runs, on the circuit of commit 49f3225 (2026-12-24), read from signoff's tables and the benches' logs. In the last table the rows redone on that circuit name 49f3225 (signoff sim) or c5b3317 (make startup_crossings), and the others are still those of the CI run of commit a0d18b2, or of 7673c3b where they say so. Start-up figures come from the startup bench's model at each corner. The model takes its inputs from block simulations at the same corner, with the ring, bank, divider and driver as Magic's extracted netlists (parallel fingers merged) and the amplifier, reference and regulator as schematics. The whole-circuit rows run every analog block on transistors, with the same extracted core and the state machine co-simulated in Icarus. Schematic rows carry junction areas and estimated wire loads.
 
 Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C, with the resistors and capacitors at their matching corner), and name the corner where they occur.
 
@@ -85,22 +85,23 @@ Typical is tt, 1.8 V, 27 C. Minimum and maximum are over the five corners (ss at
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Start-up time | cycles = 1, boost released at 160 us | 82.6 (fast_cold) | 88.5 | 109.8 (fast_hot) | us |
-| Start-up time without injection | growth from noise, boost held | 339.7 (typical) | 339.7 | 417.9 (fast_hot) | us |
-| Speedup (start-up time without injection over start-up time) | | 3.37 (slow_hot) | 3.84 | 4.46 (fast_cold) | |
-| Start-up time over typical | | 0.933 (fast_cold) | 1.00 | 1.240 (fast_hot) | |
-| Chirp length | cycles = 1 | 8.95 (fast_cold) | 12.67 | 18.17 (slow_hot) | us |
-| Injected current at the end of the chirp | cycles = 1 | 18.2 (slow_cold) | 24.1 | 35.1 (fast_cold) | uA |
-| Growth under the regulator's knee (compression_us) | time to 90% over the small-signal growth | 3.5 (typical) | 3.5 | 18.7 (fast_hot) | us |
-| Steady motional current amplitude | boost low, model | 0.386 (slow_cold) | 0.388 | 0.420 (fast_hot) | mA |
+| Start-up time | cycles = 1, boost released at 160 us | 83.8 (fast_cold) | 90.3 | 107.2 (slow_cold) | us |
+| Start-up time without injection | growth from noise, boost held | 349.9 (typical) | 349.9 | 383.2 (fast_hot) | us |
+| Speedup (start-up time without injection over start-up time) | | 3.40 (slow_hot) | 3.87 | 4.55 (fast_cold) | |
+| Start-up time over typical | | 0.928 (fast_cold) | 1.00 | 1.187 (slow_cold) | |
+| Start-up time over typical, crossings of supply and temperature | tt, ss and ff at 1.62 and 1.98 V and -40 and 125 C, and ff at 1.8 V and 125 C | 0.928 (ff, 1.98 V, -40 C) | 1.00 | 1.194 (ff, 1.62 V, 125 C) | |
+| Chirp length | cycles = 1 | 8.96 (fast_cold) | 12.67 | 18.17 (slow_hot) | us |
+| Injected current at the end of the chirp | cycles = 1 | 18.3 (slow_cold) | 24.5 | 36.1 (fast_cold) | uA |
+| Growth under the regulator's knee (compression_us) | time to 90% over the small-signal growth | 2.9 (typical) | 2.9 | 10.3 (fast_hot) | us |
+| Steady motional current amplitude | boost low, model | 0.386 (slow_cold) | 0.388 | 0.421 (fast_hot) | mA |
 
-The growth without injection starts from a noise floor of 1.0 to 1.6 nA. ngspice's devices are silent in transient, so the floor is an estimate from the amplifier's .noise density at 24 MHz and the thermal noise of Rm.
+Every crossing's start-up is in [startup_crossings.md](startup_crossings.md). The growth without injection starts from a noise floor of 1.2 to 2.0 nA. ngspice's devices are silent in transient, so the floor is an estimate from the amplifier's .noise density at 24 MHz and the thermal noise of Rm.
 
-fast_hot starts slowest although it injects more current and has a short chirp. Its Rn at boost is the lowest (amp_rn), because it already sits at its own Rn peak, which no boost level moves, and its Rn falls earliest with amplitude (plot below), so its last stretch to 90% takes 18.7 us against 3.5 us at typical.
+The slow corners start slowest, because the chirp is longest there, the injected current smallest and Rn at boost below typical's (amp_rn). At ff and 125 C the pair's Rn falls earliest with amplitude (plot below), so the last stretch to 90% takes 10.3 us at fast_hot and 13.9 us at 1.62 V, against 2.9 us at typical. That crossing is the slowest, at 1.194 of typical. At boost the pair's PMOS well sits on vdda, whose reverse bias keeps the PMOS saturated further into the swing, most at ff and 125 C where its threshold is lowest.
 
 ![Rn against amplitude at both bias levels](rn_amplitude.png)
 
-The plot shows the amplifier's large-signal negative resistance against the motional-current amplitude at 24 MHz, at boost (solid) and at steady bias (dashed), from the model's block simulations with the 2 pF shunt across the arm and the regulator acting. It was drawn from the first regulator's runs and has not been redrawn for the rebuilt one, whose knee is sharper and lies near 0.38 to 0.42 mA. The steady amplitude is where each curve meets Rm = 60 ohm, and the regulator's knee is where the curves drop.
+The plot shows the amplifier's large-signal negative resistance against the motional-current amplitude at 24 MHz, at boost (solid) and at steady bias (dashed), from the model's block simulations with the 2 pF shunt across the arm and the regulator acting. The regulator's knee lies near 0.38 to 0.42 mA. The steady amplitude is where each curve meets Rm = 60 ohm, and the regulator's knee is where the curves drop.
 
 ### Amplitude regulation
 
@@ -110,42 +111,42 @@ The amplitude loop bench (amp_loop) runs the amplifier, reference and regulator 
 
 | Parameter | Condition | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Regulated motional current amplitude | boost low | 0.380 (slow_cold) | 0.381 | 0.421 (fast_hot) | mA |
-| Amplitude with boost held | before the release | 0.390 (typical) | 0.390 | 0.433 (fast_hot) | mA |
-| Peak over the regulated level during start-up | | 2.00 (fast_cold) | 2.47 | 3.51 (slow_hot) | % |
-| Peak over the level being approached | boost level before the release, steady level after | 0.19 (slow_cold) | 0.20 | 0.21 (fast_hot) | % |
+| Regulated motional current amplitude | boost low | 0.380 (slow_cold) | 0.381 | 0.422 (fast_hot) | mA |
+| Amplitude with boost held | before the release | 0.388 (typical) | 0.388 | 0.440 (fast_hot) | mA |
+| Peak over the regulated level during start-up | | 1.35 (fast_cold) | 1.92 | 4.72 (fast_hot) | % |
+| Peak over the level being approached | boost level before the release, steady level after | 0.21 (fast_cold) | 0.21 | 0.27 (fast_hot) | % |
 | Settling within 5% of the level after the boost release | counted from the release | 0 | 0 | 0 | us |
 | Amplifier current at the level | boost low | 17.8 (fast_cold) | 18.8 | 38.4 (fast_hot) | uA |
-| Floor current | control at its limit | 7.9 (slow_cold) | 11.4 | 17.7 (fast_hot) | uA |
-| Fall of the amplifier current below the knee | at 0.7 of the level, negative for a rise | -2.39 (slow_cold) | -1.28 | -0.21 (slow_hot) | % |
+| Floor current | control at its limit | 7.9 (slow_cold) | 11.4 | 18.3 (fast_hot) | uA |
+| Fall of the amplifier current below the knee | at 0.7 of the level, negative for a rise | -2.49 (slow_cold) | -1.29 | -0.11 (slow_hot) | % |
 | Threshold in arm current | amplifier current 2% down, boost low | 0.322 (slow_hot) | 0.329 | 0.372 (fast_cold) | mA |
 | Level over the threshold | | 1.13 (fast_cold) | 1.16 | 1.20 (slow_hot) | |
 | Filter time constant | regulated point, both bias levels | 0.32 (fast_cold) | 0.42 | 0.56 (slow_hot) | us |
 
-Under process statistics the level moves little. Each device flavour's global threshold at plus and minus 3 sigma moves the threshold by 1.40% at most (alc_threshold_global at typical, limit 5%). Over the corners the level follows the poly resistors and the MIM capacitors only in part, because each sense resistor has a MIM capacitor across it. It is 1.00 of typical at the slow corners and 1.10 at the fast ones. Mismatch was not run on the regulator. The droop (the level over the threshold, 13 to 20%) is larger than the plan's 5%, and the small-signal Rn with the control stuck at its limit is about 50 ohm at the slow corners, under Rm, so a regulator stuck there would not start the crystal (Rows not met).
+Under process statistics the level moves little. Each device flavour's global threshold at plus and minus 3 sigma moves the threshold by 1.39% at most (alc_threshold_global at typical, limit 5%). Over the corners the level follows the poly resistors and the MIM capacitors only in part, because each sense resistor has a MIM capacitor across it. It is 1.00 of typical at the slow corners and 1.10 at the fast ones. Mismatch was not run on the regulator. The droop (the level over the threshold, 13 to 20%) is larger than the plan's 5%, and the small-signal Rn with the control stuck at its limit is about 50 ohm at the slow corners, under Rm, so a regulator stuck there would not start the crystal (Rows not met).
 
 ### Other characteristics
 
 | Parameter | Condition | Min | Typ | Max | Unit | Netlist |
 |---|---|---|---|---|---|---|
-| Highest chirp frequency, divided ring | code 0 | 29.14 (slow_hot) | 40.70 | 55.02 (fast_cold) | MHz | extracted core |
-| Lowest chirp frequency, divided ring | code 63 | 9.40 (slow_hot) | 13.60 | 19.55 (fast_cold) | MHz | extracted core |
-| Largest step between codes | four codes around 24 MHz | 1.21 (fast_cold) | 2.08 | 3.16 (slow_hot) | % | extracted core |
-| Crystal current at the end of the chirp | cycles = 1 | 18.77 (slow_cold) | 22.48 | 34.70 (fast_cold) | uA | whole circuit |
-| Growth of the crystal current in the 5 us after the driver releases | boost high | 14.24 (fast_hot) | 19.75 | 19.94 (slow_cold) | % | whole circuit |
-| Chirp core current during the chirp | vddc | 555 (slow_cold) | 813 | 1237 (fast_hot) | uA | whole circuit |
-| Small-signal negative resistance at 24 MHz, 2 pF shunt | steady bias, 7673c3b | 430.6 (slow_cold) | 564.3 | 701.1 (fast_cold) | ohm | schematic |
-| Small-signal negative resistance at 24 MHz, 2 pF shunt | boost | 733.3 (fast_hot) | 871.7 | 871.7 (typical) | ohm | schematic |
-| Amplifier current | boost | 360 (slow_cold) | 513 | 758 (fast_hot) | uA | schematic |
-| Frequency span caused by the amplifier | 1.62 to 1.98 V and -40 to 125 C, at each process corner, 7673c3b | 1.10 (ss) | 1.43 | 5.66 (ff) | ppm | schematic |
-| Steady power | ring off, boost low, regulated amplitude, typical only, 7673c3b | | 99.9 | | uW | schematic |
+| Highest chirp frequency, divided ring | code 0, 49f3225 | 29.14 (slow_hot) | 40.64 | 54.89 (fast_cold) | MHz | extracted core |
+| Lowest chirp frequency, divided ring | code 63, 49f3225 | 9.40 (slow_hot) | 13.60 | 19.52 (fast_cold) | MHz | extracted core |
+| Largest step between codes | four codes around 24 MHz, 49f3225 | 1.21 (fast_cold) | 2.08 | 3.16 (slow_hot) | % | extracted core |
+| Crystal current at the end of the chirp | cycles = 1, c5b3317 | 18.91 (slow_cold) | 22.84 | 35.14 (fast_cold) | uA | whole circuit |
+| Growth of the crystal current in the 5 us after the driver releases | boost high, c5b3317 | 16.86 (fast_hot) | 19.24 | 19.24 (typical) | % | whole circuit |
+| Chirp core current during the chirp | vddc, c5b3317 | 559 (slow_cold) | 821 | 1240 (fast_hot) | uA | whole circuit |
+| Small-signal negative resistance at 24 MHz, 2 pF shunt | steady bias, 49f3225 | 427.6 (slow_cold) | 562.6 | 700.5 (fast_cold) | ohm | schematic |
+| Small-signal negative resistance at 24 MHz, 2 pF shunt | boost, 49f3225 | 779.9 (fast_hot) | 843.8 | 843.8 (typical) | ohm | schematic |
+| Amplifier current | boost, 49f3225 | 329 (slow_cold) | 492 | 755 (fast_hot) | uA | schematic |
+| Frequency span caused by the amplifier | 1.62 to 1.98 V and -40 to 125 C, at each process corner, 49f3225 | 1.22 (ss) | 1.30 | 5.46 (ff) | ppm | schematic |
+| Steady power | ring off, boost low, regulated amplitude, typical only, 49f3225 | | 99.9 | | uW | schematic |
 | Reference start-up after en | to 90% of its current | 0.21 (slow_hot) | 0.25 | 0.30 (slow_cold) | us | schematic |
-| Reference loop gain peak | | 0.339 (fast_hot) | 0.347 | 0.360 (slow_cold) | | schematic |
-| Chirp core current in power-down | en low, fast_hot only | | | 0.055 | uA | extracted core |
-| Chirp core current after the chirp | done high | -0.002 (slow_cold) | 0.004 | 0.050 (fast_hot) | uA | whole circuit |
-| Ring-down to 2 uA | en low, from 0.525 mA, 7673c3b | 268.9 (fast_hot) | 275.4 | 293.1 (slow_hot) | us | schematic |
+| Reference loop gain peak | 49f3225 | 0.339 (fast_hot) | 0.347 | 0.360 (slow_cold) | | schematic |
+| Chirp core current in power-down | en low, fast_hot only, 49f3225 | | | 0.055 | uA | extracted core |
+| Chirp core current after the chirp | done high, c5b3317 | -0.000 (slow_cold) | 0.004 | 0.049 (fast_hot) | uA | whole circuit |
+| Ring-down to 2 uA | en low, from 0.525 mA, 49f3225 | 267.1 (fast_hot) | 275.3 | 293.1 (slow_hot) | us | schematic |
 
-The two chirp frequency rows also hold under 12 fixed-seed mismatch samples, code 0 at the slow corners and code 63 at the fast corners (worst 28.96 MHz at slow_hot and 19.62 MHz at fast_cold). The state machine is clocked by the divided ring, at most 55 MHz (code 0 at fast_cold), and is constrained at 10 ns with a 5% derate. After the stock OpenROAD flow it has 1.58 ns of setup slack at the slow corner, 0.092 ns of hold slack at the fast corner, and no routing or design-rule violation (`bash flow/run.sh` in the same CI run).
+The two chirp frequency rows also hold under 12 fixed-seed mismatch samples, code 0 at the slow corners and code 63 at the fast corners (worst 28.97 MHz at slow_hot and 19.62 MHz at fast_cold, signoff sim on the circuit of commit 49f3225). The state machine is clocked by the divided ring, at most 55 MHz (code 0 at fast_cold), and is constrained at 10 ns with a 5% derate. After the stock OpenROAD flow it has 1.58 ns of setup slack at the slow corner, 0.092 ns of hold slack at the fast corner, and no routing or design-rule violation (`bash flow/run.sh` in the same CI run).
 
 ![Divided ring frequency against bank code](ring_codes.png)
 
@@ -158,10 +159,10 @@ The results table of record is signoff's own, written in every CI run and kept a
 | Row | Limit | Worst or best figure | Status |
 |---|---|---|---|
 | Step between codes around 24 MHz (project's own) | at most 3% | 3.16% at slow_hot (extracted core, CI) | missed |
-| Regulator droop (project's own) | at most 5% | 21.5% at fast_hot, 38.4% at slow_hot | missed |
-| Rn with the regulator at its limit (project's own) | at least 60 ohm | 50.7 ohm at slow_hot, 51.1 at slow_cold | missed |
+| Regulator droop (project's own) | at most 5% | 26.0% at fast_hot, 38.8% at slow_hot | missed |
+| Rn with the regulator at its limit (project's own) | at least 60 ohm | 50.7 ohm at slow_hot, 50.9 at slow_cold | missed |
 
-The start-up spread (0.933 to 1.240 of typical, goals 0.75 and 1.25), the speedup (3.37 at worst, at least 2) and its stretch (at least 3) are met in the model. The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 0.3 to 6.8% over the corners (model_agreement, at most 20%). All three figures are from the CI run of commit 7673c3b. signoff/pending lists each open row with its attempts, and also the amplified sense, which is short of the plan's 7 nUT at 125 C.
+The start-up spread (0.928 to 1.187 of typical at the five corners, goals 0.75 and 1.25), the speedup (3.40 at worst, at least 2) and its stretch (at least 3) are met in the model. The spread also holds at every crossing of tt, ss and ff with the ends of the supply and temperature ranges (0.928 to 1.194). The model agrees with the whole circuit on the crystal current at the end of the N = 4 chirp within 1.9 to 7.1% over the five corners (model_agreement, at most 20%). These figures are from make startup_crossings on commit c5b3317. signoff/pending lists each open row with its attempts, and also the amplified sense, which is short of the plan's 7 nUT at 125 C.
 
 ## Whole circuit and layout
 
@@ -169,7 +170,7 @@ The start-up spread (0.933 to 1.240 of typical, goals 0.75 and 1.25), the speedu
 
 The plot shows the whole circuit on transistors at typical with cycles = 1 (extracted core, schematic amplifier, reference and regulator, state machine in Icarus), from the typical system run of the CI run of commit a0d18b2. The chirp crosses the crystal near code 22 and leaves 22.5 uA when done rises. The short dips in the code come at carries (31 to 32, for example), where the lower bits fall just before the next bit rises. `make run` runs the same simulation and draws build/run/system_typical.png.
 
-The whole start-up on transistors at typical, from power-up to 160 us with boost held, reaches 90% 89.7 us after rst_n rises, against 88.5 us in the model (`make transistor_startup`, outside CI, on the circuit of commit 7673c3b). The plot below compares the two curves (bench/plot_startup.py).
+The whole start-up on transistors at typical, from power-up to 160 us with boost held, reaches 90% 92.7 us after rst_n rises, against 90.3 us in the model (bench full_startup as `make transistor_startup` runs it, outside CI, on the circuit of commit 49f3225). At ff, 1.62 V and 125 C the same run reaches 90% at 109.6 us, against 107.9 us in the model. The plot below compares the two curves at typical (bench/plot_startup.py).
 
 ![Whole start-up, transistors against the model](startup_transistors.png)
 

@@ -405,6 +405,6 @@ A quarter less boost current (60 fingers instead of 82) left Rn at 0.32 mA at fa
 | The same with a standard-threshold NMOS | 89.3 | 104.7 | 1.172 | It raises the stack at slow_cold, where the grid's small-signal Rn at steady bias falls to 419 ohm |
 | Well on vdda at boost only, each bias level's well tied ideally | 90.8 | 108.7 | 1.197 | Built, with switches |
 
-The built circuit switches the PMOS well between vdda at boost and pair_src at steady bias. The reverse bias lifts its threshold by 0.13 V at typical and most where the stack is lowest, so the ff corners gain most. At steady bias nothing changes, so the regulated pair current, the floor ratio and the steady rows keep their values. Rn at boost falls by 3 to 4% at tt and ss (875 to 844 ohm at typical, amp_rn), because amp_src's decoupling is 83 ohm at 24 MHz and with the well on vdda the PMOS's body term degenerates it as well (an .ac run with the well at pair_src plus 0.575 V gave 863 ohm). That slows typical by 1.8 us, which the ratio needs anyway. The replica's well sits on vdda too, since it runs during the chirp at boost. The startup bench on the built circuit gives 90.3 us at typical and 107.9 us at ff, 1.62 V and 125 C (1.194), and the whole start-up on transistors 92.7 and 109.6 us (1.182, full_startup at both corners).
+The built circuit switches the PMOS well between vdda at boost and pair_src at steady bias. The reverse bias lifts its threshold by 0.13 V at typical and most where the stack is lowest, so the ff corners gain most. At steady bias nothing changes, so the regulated pair current, the floor ratio and the steady rows keep their values. Rn at boost falls by 3 to 4% at tt and ss (875 to 844 ohm at typical, amp_rn), because amp_src's decoupling is 83 ohm at 24 MHz and with the well on vdda the PMOS's body term degenerates it as well (an .ac run with the well at pair_src plus 0.575 V gave 863 ohm). That slows typical by 1.8 us, which the ratio needs anyway. The replica's well sits on vdda too, since it runs during the chirp at boost. On the built circuit `make startup_crossings` (commit c5b3317) gives 90.3 us at typical and 107.9 us at ff, 1.62 V and 125 C (1.194), and 0.928 to 1.194 of typical over every crossing (doc/startup_crossings.md). The whole start-up on transistors takes 92.7 and 109.6 us at those two corners (1.182, full_startup on the circuit of commit 49f3225).
 
 With the well switched, the Rn grid's operating point at ss and -40 C converged only through ngspice's transient fallback, which the block runs refuse. The grid's steady copy alone fails the same way on the circuit before the change, so the fault was in the deck's convergence, not in the switch. The Rn and noise decks now set rshunt to 1e14 ohm (10 fA a volt), and both converge by gmin stepping.
