@@ -23,7 +23,7 @@ The crystal is off chip. In the benches it is a model with Lm 11 mH, Cm 4 fF, Rm
 
 ## Results
 
-The figures below come from `signoff sim` runs of naichirp.toml's benches at the five corners on the circuit of commit 49f3225 (2026-12-24), the chirp rows with their 12 mismatch samples a corner, and from `make startup_crossings` on commit c5b3317 for the startup bench. These are the benches and corners that CI runs through `signoff run`. The flow rows come from the CI run of commit 7673c3b, since the state machine has not changed since. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
+Every figure below comes from the CI run of commit 3bab5c1 (`.ci/run` on a clean clone, 2026-12-25), which runs `signoff run` on naichirp.toml and on the four drawn cells' configurations, but for the start-up at the crossings, which comes from `make startup_crossings` on commit c5b3317. The ring, bank, divider and driver are simulated as Magic's extracted netlists with parallel fingers merged (layout/merge_fingers.py). The amplifier, reference and regulator are schematics with junction areas and wire estimates. Start-up figures come from the start-up model (model/startup.py), which takes every input from block simulations at the same corner. Worst is over the five corners.
 
 | Row | Limit | Typical | Worst (where) | Netlist |
 |---|---|---|---|---|
@@ -52,7 +52,7 @@ The figures below come from `signoff sim` runs of naichirp.toml's benches at the
 | chirp_step (project's own) | at most 3% | 2.08 | **3.16 (slow_hot), missed** | extracted core |
 | flow_setup, flow_hold, flow_routing | 0 ns, 0 ns, 0 | | 1.58 ns, 0.092 ns, 0 | stock OpenROAD flow, slow and fast Liberty, 5% derate |
 
-The start-up stays within 0.928 to 1.194 of typical at every crossing of tt, ss and ff with the ends of the supply and temperature ranges, and at ff, 1.8 V and 125 C (doc/startup_crossings.md, `make startup_crossings` on commit c5b3317, outside CI). The whole start-up on transistors (bench full_startup on the circuit of commit 49f3225, outside CI) reaches 90% at 92.7 us at typical and at 109.6 us at ff, 1.62 V and 125 C, against 90.3 and 107.9 us in the model (2.6% and 1.5% apart). The rest of the figures, the operating states, the boost time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). Three rows are missed and stand in signoff/pending with three recorded attempts each (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%, the regulator's droop is 26 to 39% against 5%, and the small-signal Rn with the regulator stuck at its limit is about 51 ohm at the slow corners, under Rm. signoff/pending also lists the amplified sense, short of the plan's 7 nUT at 125 C, and the clock output and ready flag, which are not built yet. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each). Seven of the eight planted faults of naichirp.toml are caught (CI run of commit 7673c3b). They are the regulator's steering pair swapped (negative_resistance, 50.6 ohm at slow_hot), its filter capacitor too large (alc_filter_tau, 2.04 to 3.43 us), its sense coupled from xin twice (regulator_threshold_level, 0.547 to 0.625 mA), the boost fingers' switch fed from vdda (startup_budget, 142.4 us in the model), the driver's pull-up of the wrong flavour (powerdown_leakage), the ring's resistor length (chirp_bottom) and a short dwell in the state machine (logic_bench). The eighth, a threshold device of the wrong flavour, moves the threshold by 17% but stays inside its row's band, so it stands in signoff/pending as a listed miss.
+The start-up stays within 0.928 to 1.194 of typical at every crossing of tt, ss and ff with the ends of the supply and temperature ranges, and at ff, 1.8 V and 125 C (doc/startup_crossings.md, `make startup_crossings` on commit c5b3317, outside CI). The whole start-up on transistors (bench full_startup on the circuit of commit 49f3225, outside CI) reaches 90% at 92.7 us at typical and at 109.6 us at ff, 1.62 V and 125 C, against 90.3 and 107.9 us in the model (2.6% and 1.5% apart). The rest of the figures, the operating states, the boost time and the recommended cycles setting are in the datasheet (doc/datasheet.md). signoff's own table of every row, with its verdict, is doc/spec_table.md (`make spec_table`). Three rows are missed and stand in signoff/pending with three recorded attempts each (doc/design_notes.md): chirp_step misses at the slow corners by 0.16%, the regulator's droop is 26 to 39% against 5%, and the small-signal Rn with the regulator stuck at its limit is about 51 ohm at the slow corners, under Rm. signoff/pending also lists the amplified sense, short of the plan's 7 nUT at 125 C, and the clock output and ready flag, which are not built yet. The drawn cells pass their own configurations (DRC, LVS, extraction and one row each). Seven of the eight planted faults of naichirp.toml are caught (CI run of commit 3bab5c1). They are the regulator's steering pair swapped (negative_resistance, 50.6 ohm at slow_hot), its filter capacitor too large (alc_filter_tau, 2.04 to 3.43 us), its sense coupled from xin twice (regulator_threshold_level, 0.547 to 0.625 mA), the boost fingers' switch fed from vdda (startup_budget, 140.9 us in the model), the driver's pull-up of the wrong flavour (powerdown_leakage), the ring's resistor length (chirp_bottom) and a short dwell in the state machine (logic_bench). The eighth, a threshold device of the wrong flavour, moves the threshold by 17% but stays inside its row's band, so it stands in signoff/pending as a listed miss.
 
 ![Start-up with and without injection](doc/startup_corners.png)
 
@@ -68,9 +68,9 @@ The tests build the state machine, the drawn core (build/gds) and its extracted 
 
     make test
 
-Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run of commit 7673c3b it took 1941 s (32.4 minutes) of wall time on 8 cores and 178.3 CPU minutes (user 10554 s and system 145 s of all its processes, read with /usr/bin/time -v). The whole start-up on transistors ran on one more core beside it. That is over the budget of 170 CPU minutes, which keeps a 2-core machine well inside CI's 120 minutes, and signoff/pending lists it. The largest share is the startup bench, one run a corner and one more under the planted boost fault, about 11 to 15 CPU minutes each. Then come the frequency bench (three corners), amp_loop (five runs of about 2 minutes to 290 us), the chirp bench (53 runs and five under the ring fault) and the step bench. The regulator's faults now run the short benches (alc_threshold, alc_filter, amp_rn) instead of amp_loop at five corners, which saved about 20 CPU minutes. The new benches added about 5, and the Rn grid's longer hold (at least 3 us, with more points through the knee) and amp_loop's later boost release added more than the faults saved. Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
+Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run of commit 3bab5c1 it took 1657 s (27.6 minutes) of wall time on 8 cores with nothing else running, and 164.2 CPU minutes (user 9737 s and system 113 s of all its processes, read with /usr/bin/time -v), inside the budget of 170 CPU minutes that keeps a 2-core machine well inside CI's 120 minutes. The run of commit 7673c3b, on the same benches but with the whole start-up on transistors running on one more core beside it, took 178.3 CPU minutes, so the margin depends on what else the machine carries. The largest share is the startup bench, one run a corner and one more under the planted boost fault, about 11 to 15 CPU minutes each. Then come the frequency bench (three corners), amp_loop (five runs of about 2 minutes to 290 us), the chirp bench (53 runs and five under the ring fault) and the step bench. Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
 
-`signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the CI run of commit 7673c3b naichirp.toml ended with SIGNOFF OPEN, because every row that failed is listed in signoff/pending, and the four drawn cells' configurations ended with SIGNOFF PASS.
+`signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the CI run of commit 3bab5c1 naichirp.toml ended with SIGNOFF OPEN, because every row that failed is listed in signoff/pending, and the four drawn cells' configurations ended with SIGNOFF PASS.
 
 Some targets are run by hand, outside CI. `make layout` writes the drawn core to build/gds (layout/chirp_core.py, KLayout's Python module), `make layout_png` redraws doc/chirp_core.png from it (layout/plot_core.py), and `make crossings` runs each block's shortest bench, amp_loop among them, at the crossings of the specification's ranges and writes doc/crossings.md (bench/crossings.py, about 20 minutes on 6 cores). `make startup_crossings` runs the startup bench at typical, at the twelve crossings of tt, ss and ff with the ends of the supply and temperature ranges, and at ff, 1.8 V and 125 C, holds each start-up within 0.75 to 1.25 of typical and writes doc/startup_crossings.md (about 36 minutes on 8 cores). `make cycles` sweeps the cycles setting through the model at typical (doc/cycles.md), `make restart` runs the restart case, `make model_plots` draws the datasheet's model plots, and `make transistor_startup` runs the whole start-up on transistors at typical against the model (about 28 minutes on one core). The same run at ff, 1.62 V and 125 C is `signoff sim signoff/transistor_startup.toml full_startup --corner fast_hot_low_vdd --samples 0 -j 1 --out build/full_startup`. One bench alone at one corner runs as, for example, `signoff sim signoff/naichirp.toml startup --corner slow_hot --samples 0 --out build/startup_slow_hot`.
 
