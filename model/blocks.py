@@ -66,7 +66,8 @@ RN_STEP = 1e-9
 CELLS = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_4")
 
 # 1e14 ohm from every node to ground, 10 fA a volt. Without it the Rn deck's operating point at
-# ss and -40 C defeats gmin and source stepping on the regulator's high-impedance nodes.
+# ss and -40 C defeats gmin and source stepping on the regulator's high-impedance nodes. The
+# noise deck solves the same amplifiers' operating point, so it takes the shunt as well.
 OP_SHUNT = "rshunt=1e14"
 
 # regulator filter
