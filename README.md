@@ -19,7 +19,7 @@ naichirp is a 24 MHz crystal oscillator IP on SKY130 for the BLE radio of an ind
                    drive_en is high)
 ```
 
-The crystal is off chip. In the benches it is a model with Lm 11 mH, Cm 4 fF, Rm 60 ohm and C0 2 pF (series resonance 23.9935 MHz).
+The crystal is off chip. In the benches it is a model with Lm 11 mH, Cm 4 fF, Rm 60 ohm and C0 2 pF (series resonance 23.9935 MHz), with no pad or board capacitance on xin and xout.
 
 ## Results
 

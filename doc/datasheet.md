@@ -67,13 +67,15 @@ The IP is characterised with the crystal below, a bench model of a 24 MHz part. 
 | Motional resistance Rm | 60 ohm |
 | Shunt capacitance C0 | 2 pF |
 | Series resonance | 23.9935 MHz |
-| Load capacitance | 6 pF, on chip (two 12 pF MIM capacitors, one from each of xin and xout to vss). No external capacitors |
+| Load capacitance | 6 pF, on chip (two 12 pF MIM capacitors, one from each of xin and xout to vss). No external load capacitors |
 | Resonance with the 6 pF load | 23.9995 MHz |
 | Drive level at steady amplitude | 4.4 uW at typical (0.381 mA), 5.3 uW at most (fast_hot, 0.422 mA) |
 | Drive level at the start-up's peak | 5.8 uW at most (fast_hot, 0.441 mA, 4.7% over its level) |
 | Drive level with boost held | 5.8 uW at most (fast_hot, 0.440 mA) |
 
 The crystal must be rated for 10 uW or more. The drive levels are Rm I^2 / 2 with the amplitudes of the amplitude loop bench (amp_loop, signoff sim on the circuit of commit 49f3225).
+
+Every figure assumes no capacitance on xin and xout beyond the on-chip load and the crystal's C0. Pad, package and board capacitance adds to the load, lowers the negative resistance and has not been characterised.
 
 ## Characteristics
 
@@ -123,7 +125,7 @@ The amplitude loop bench (amp_loop) runs the amplifier, reference and regulator 
 | Level over the threshold | | 1.13 (fast_cold) | 1.16 | 1.20 (slow_hot) | |
 | Filter time constant | regulated point, both bias levels | 0.32 (fast_cold) | 0.42 | 0.56 (slow_hot) | us |
 
-Under process statistics the level moves little. Each device flavour's global threshold at plus and minus 3 sigma moves the threshold by 1.39% at most (alc_threshold_global at typical, limit 5%). Over the corners the level follows the poly resistors and the MIM capacitors only in part, because each sense resistor has a MIM capacitor across it. It is 1.00 of typical at the slow corners and 1.10 at the fast ones. Mismatch was not run on the regulator. The droop (the level over the threshold, 13 to 20%) is larger than the plan's 5%, and the small-signal Rn with the control stuck at its limit is about 50 ohm at the slow corners, under Rm, so a regulator stuck there would not start the crystal (Rows not met).
+Under process statistics the level moves little. Each device flavour's global threshold at plus and minus 3 sigma moves the threshold by 1.39% at most (alc_threshold_global at typical, limit 5%). Over the corners the level follows the poly resistors and the MIM capacitors only in part, because each sense resistor has a MIM capacitor across it. It is 1.00 of typical at the slow corners and 1.10 at the fast ones. Mismatch was not run on the regulator. The droop is larger than the plan's 5%. The steady level is 26 to 39% above the amplitude at which the amplifier current first falls 2% during the boosted growth, and 13 to 20% above the threshold at steady bias. The small-signal Rn with the control stuck at its limit is about 51 ohm at the slow corners, under Rm, so a regulator stuck there would not start the crystal (Rows not met).
 
 ### Other characteristics
 
