@@ -68,7 +68,7 @@ The tests build the state machine, the drawn core (build/gds) and its extracted 
 
     make test
 
-Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run of commit 3bab5c1 it took 1657 s (27.6 minutes) of wall time on 8 cores with nothing else running, and 164.2 CPU minutes (user 9737 s and system 113 s of all its processes, read with /usr/bin/time -v), inside the budget of 170 CPU minutes that keeps a 2-core machine well inside CI's 120 minutes. The run of commit 7673c3b, on the same benches but with the whole start-up on transistors running on one more core beside it, took 178.3 CPU minutes, so the margin depends on what else the machine carries. The largest share is the startup bench, one run a corner and one more under the planted boost fault, about 11 to 15 CPU minutes each. Then come the frequency bench (three corners), amp_loop (five runs of about 2 minutes to 290 us), the chirp bench (53 runs and five under the ring fault) and the step bench. Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
+Both install their Python packages (requirements.txt) with pip. The machine image provides the tools: ngspice 45 with XSPICE d_cosim, Icarus Verilog 13 (with its ivlng library for ngspice), Yosys, KLayout's Python module under $PYTHON_EXE (/opt/eda/bin/python3 by default), Magic and netgen (used by signoff), the sky130A PDK in $PDK_ROOT, and `signoff`. `.ci/run` installs what is left, calls `make test` and prints its wall time. In the CI run of commit 2d20fa4 it took 1734 s (28.9 minutes) of wall time on 8 cores with nothing else running, and 173.5 CPU minutes (user 10283 s and system 125 s of all its processes, read with /usr/bin/time -v). That is over the budget of 170 CPU minutes that keeps a 2-core machine well inside CI's 120 minutes, and signoff/pending lists it as ci_cpu_budget. The CI run of commit 3bab5c1, on the same benches, took 1657 s and 164.2 CPU minutes, so the same run varies by about 6% on this machine. The largest share is the startup bench, one run a corner and one more under the planted boost fault, about 11 to 15 CPU minutes each. Then come the frequency bench (three corners), amp_loop (five runs of about 2 minutes to 290 us), the chirp bench (53 runs and five under the ring fault) and the step bench. Every simulation runs ngspice on one thread (naichirp.toml's [spice] init), and the drawn cells' parallel fingers are merged (design notes).
 
 `signoff` is the project's sign-off tool and a tool that the project needs. Its last line is the verdict, and only SIGNOFF PASS is signed off. In the CI run of commit 3bab5c1 naichirp.toml ended with SIGNOFF OPEN, because every row that failed is listed in signoff/pending, and the four drawn cells' configurations ended with SIGNOFF PASS.
 
