@@ -11,7 +11,7 @@ import numpy as np
 # signoff runs this file from the project root, where the model package lives
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model.blocks import MIN_HOLD, SETTLE_TAUS, filter_tau
+from model.blocks import MIN_HOLD, SETTLE_TAUS, amplifier, filter_tau
 from model.spice import (BenchError, arm_impedance, crossings, crystal_values, deck_head, ngspice,
                          node_conditions, read_raw_ascii, read_wrdata)
 
@@ -111,18 +111,6 @@ def span_ppm(frequencies):
 
 
 # decks
-
-def amplifier(suffix):
-    """One steady-bias amplifier with its reference and regulator, control pins through 1 kohm."""
-    return f"""
-xbias{suffix} vdda vss en{suffix} boost{suffix} src{suffix} alc_bias{suffix} amp_ctl{suffix} xo_bias
-xamp{suffix} vdda vss src{suffix} xin{suffix} xout{suffix} en{suffix} hold{suffix} boost{suffix} xo_amp
-xalc{suffix} vdda vss en{suffix} hold{suffix} xin{suffix} xout{suffix} alc_bias{suffix} amp_ctl{suffix} xo_alc
-ren{suffix} vdda en{suffix} 1k
-rboost{suffix} vss boost{suffix} 1k
-rhold{suffix} vss hold{suffix} 1k
-"""
-
 
 SUPPLY = """
 vdda vdda 0 {vdd}

@@ -341,6 +341,19 @@ xq xin xout crystal
 """
 
 
+def amplifier(suffix, boost_tie="vss", ground="vss"):
+    """One amplifier with its reference and regulator on the same en, hold and boost, each control
+    pin through 1 kohm: en to vdda, hold to ground and boost to boost_tie (steady bias by default)."""
+    return f"""
+xbias{suffix} vdda {ground} en{suffix} boost{suffix} src{suffix} alc_bias{suffix} amp_ctl{suffix} xo_bias
+xamp{suffix} vdda {ground} src{suffix} xin{suffix} xout{suffix} en{suffix} hold{suffix} boost{suffix} xo_amp
+xalc{suffix} vdda {ground} en{suffix} hold{suffix} xin{suffix} xout{suffix} alc_bias{suffix} amp_ctl{suffix} xo_alc
+ren{suffix} vdda en{suffix} 1k
+rboost{suffix} {boost_tie} boost{suffix} 1k
+rhold{suffix} {ground} hold{suffix} 1k
+"""
+
+
 def ring_deck(vdd, temp, starts, codes, stop, output):
     return "\n".join([
         deck_head("chirp core, divided ring at every bank code", vdd, temp, options="klu"),
@@ -435,14 +448,7 @@ def rn_deck(vdd, temp, tau):
                        options=f"klu {OP_SHUNT}", crystal=False),
              "vdda vdda 0 {vdd}", "vss vss 0 0", f"venv envelope 0 pwl({text})"]
     for name, level in (("boost", "vdda"), ("steady", "vss")):
-        lines.append(f"""
-xbias_{name} vdda vss en_{name} boost_{name} src_{name} alc_bias_{name} amp_ctl_{name} xo_bias
-xamp_{name} vdda vss src_{name} xin_{name} xout_{name} en_{name} hold_{name} boost_{name} xo_amp
-xalc_{name} vdda vss en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} amp_ctl_{name} xo_alc
-ren_{name} vdda en_{name} 1k
-rboost_{name} {level} boost_{name} 1k
-rhold_{name} vss hold_{name} 1k
-c0_{name} xin_{name} xout_{name} 2p
+        lines.append(amplifier(f"_{name}", boost_tie=level) + f"""c0_{name} xin_{name} xout_{name} 2p
 barm_{name} xin_{name} xout_{name} i=v(envelope)*cos(2*pi*{DRIVE_HZ:.12g}*time)""")
     lines.append(f"""
 .control
@@ -462,15 +468,8 @@ def noise_deck(vdd, temp):
     lines = [deck_head("amplifier noise across the arm terminals", vdd, temp, options=OP_SHUNT, crystal=False),
              "vdda vdda 0 {vdd}", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
     for name, level in (("steady", "vss_steady"), ("boost", "vdda")):
-        lines.append(f"""
-vss_{name} vss_{name} 0 0
-xbias_{name} vdda vss_{name} en_{name} boost_{name} src_{name} alc_bias_{name} amp_ctl_{name} xo_bias
-xamp_{name} vdda vss_{name} src_{name} xin_{name} xout_{name} en_{name} hold_{name} boost_{name} xo_amp
-xalc_{name} vdda vss_{name} en_{name} hold_{name} xin_{name} xout_{name} alc_bias_{name} amp_ctl_{name} xo_alc
-ren_{name} vdda en_{name} 1k
-rboost_{name} {level} boost_{name} 1k
-rhold_{name} vss_{name} hold_{name} 1k
-c0_{name} xin_{name} xout_{name} 2p""")
+        lines.append(f"\nvss_{name} vss_{name} 0 0" + amplifier(f"_{name}", boost_tie=level, ground=f"vss_{name}")
+                     + f"c0_{name} xin_{name} xout_{name} 2p")
     lines.append(f"""
 .control
 op
