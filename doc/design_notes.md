@@ -408,3 +408,11 @@ A quarter less boost current (60 fingers instead of 82) left Rn at 0.32 mA at fa
 The built circuit switches the PMOS well between vdda at boost and pair_src at steady bias. The reverse bias lifts its threshold by 0.13 V at typical and most where the stack is lowest, so the ff corners gain most. At steady bias nothing changes, so the regulated pair current, the floor ratio and the steady rows keep their values. Rn at boost falls by 3 to 4% at tt and ss (875 to 844 ohm at typical, amp_rn), because amp_src's decoupling is 83 ohm at 24 MHz and with the well on vdda the PMOS's body term degenerates it as well (an .ac run with the well at pair_src plus 0.575 V gave 863 ohm). That slows typical by 1.8 us, which the ratio needs anyway. The replica's well sits on vdda too, since it runs during the chirp at boost. On the built circuit `make startup_crossings` (commit c5b3317) gives 90.3 us at typical and 107.9 us at ff, 1.62 V and 125 C (1.194), and 0.928 to 1.194 of typical over every crossing (doc/startup_crossings.md). The whole start-up on transistors takes 92.7 and 109.6 us at those two corners (1.182, full_startup on the circuit of commit 49f3225).
 
 With the well switched, the Rn grid's operating point at ss and -40 C converged only through ngspice's transient fallback, which the block runs refuse. The grid's steady copy alone fails the same way on the circuit before the change, so the fault was in the deck's convergence, not in the switch. The Rn and noise decks now set rshunt to 1e14 ohm (10 fA a volt), and both converge by gmin stepping.
+
+## CI over its CPU budget again
+
+The CI run of commit 2d20fa4 took 173.5 CPU minutes against 170, where the run of 3bab5c1 had taken 164.2. The benches and the figures were the same in both runs, so the two runs differ by about 6% on this machine alone. signoff/pending lists ci_cpu_budget with the figures.
+
+Two scratch runs read where the CPU goes. Both were run with nothing else on the machine. The startup bench at typical took 775 CPU seconds (signoff sim on 2d20fa4). About 470 s of that is its whole-circuit run, 172 s the ring sweep and 103 s the Rn grid. Sixteen copies of a 2 us ring deck on 8 cores took 61 s of CPU each, against 56 s for one copy alone. So the extra processes of the startup bench cost some CPU, but far less than the doubled wall times in CI's logs suggest. ngspice's "Total analysis time" is wall time, not CPU time.
+
+Nothing has been trimmed yet. Leaving the amplifier, regulator and crystal off the ring sweep's deck took 14% off that deck, but it moved single codes by up to 0.19%, like the cheaper sweeps of the section One startup bench.
