@@ -36,7 +36,7 @@ The plan was read by reviewers who had no part in it. They worked concrete cases
      - CPU time. The model bench was at least 14 minutes a corner and a 2-core CI could pass 120 minutes.
      - serious
      - Short benches, the whole circuit at N = 4, fixed maximum steps, faults aimed at short benches.
-     - The first whole-circuit run took 23 CPU minutes at typical, far above the planned 4 (design notes). With the model, the flow and the model fault, CI took 1589 s of wall time and 142 CPU minutes on 8 cores (CI run of commit 7163667), written in the README.
+     - The first whole-circuit run took 23 CPU minutes at typical, far above the planned 4 (design notes). The CI run of commit 2d20fa4 took 1734 s of wall time and 173.5 CPU minutes on 8 cores, over the budget of 170, written in the README and listed in signoff/pending as ci_cpu_budget.
    * - R6
      - During the chirp the feedback resistor pulls XIN to the mean of XOUT, so after release gm is near zero for 1 to 2 us.
      - moderate
